@@ -1,0 +1,201 @@
+int1_loop: first integrator amplifier loop gain in each configuration
+* ==============================================================================
+* int1_loop.sp  OTA1 differential and common-mode phase margins
+* ==============================================================================
+
+.include spice/gincr_ota1.sp
+
+* The loops are broken with Middlebrook's double injection. Each configuration
+* is built four times (voltage and current injection, differential and common
+* mode) so that one AC run gives both injections. The 1 GH inductors and the
+* behavioural sources behind them set only the operating point, where the
+* switched-capacitor CMFB and the floating virtual ground have no DC path.
+* They hold the input common mode at vcmi, as the right plates do.
+
+* ------------------------------------------------------------------------------
+* OTA1 with its capacitive network
+* ------------------------------------------------------------------------------
+* op/on: amplifier outputs, np/nn: network side of the break (v1)
+* cms/cmc: CMFB sense node and second-stage gate
+* p1 high selects the p1 CMFB bank; rst shorts Cint; cs joins the 2 pF of
+* unit capacitors (left plates on the reference, AC ground); ld adds the
+* int2 and summing-network loads (250 fF and 800 fF).
+.subckt loopcfg op on np nn cms cmc vdd vcmi p1 rst cs ld=1
+xota    vgn  vgp  op   on   cms  cmc  p1 vcmi ibias vdd 0 gincr_ota1
+* 5 uA sink standing in for the bias block, one for each copy
+isink   ibias 0   5u
+
+xcip    vgp  np   cap_cmim w=51.64u l=51.64u
+xcin    vgn  nn   cap_cmim w=51.64u l=51.64u
+xrstp   vgp  rst  np   0    sg13_lv_nmos w=1u l=0.13u ng=1
+xrstn   vgn  rst  nn   0    sg13_lv_nmos w=1u l=0.13u ng=1
+
+xsvgp   rpp  cs   vgp  0    sg13_lv_nmos w=4u l=0.13u ng=2
+xsvgn   rpn  cs   vgn  0    sg13_lv_nmos w=4u l=0.13u ng=2
+xcsp    rpp  0    cap_cmim w=36.51u l=36.51u
+xcsn    rpn  0    cap_cmim w=36.51u l=36.51u
+
+cw_rpp  rpp  0    40f
+cw_rpn  rpn  0    40f
+cw_vgp  vgp  0    15f
+cw_vgn  vgn  0    15f
+cw_v1p  np   0    30f
+cw_v1n  nn   0    30f
+clp     np   0    {ld*1050f + 1f}
+cln     nn   0    {ld*1050f + 1f}
+
+* operating point only
+rdcp    rpp  vcmi 1g
+rdcn    rpn  vcmi 1g
+bdp     dcp  0    v = v(vcmi) + 0.5*(v(np) - v(nn))
+bdn     dcn  0    v = v(vcmi) - 0.5*(v(np) - v(nn))
+lfp     dcp  vgp  1g
+lfn     dcn  vgn  1g
+bcm     cmx  0    v = max(0, min(1.4, v(ibias) + 30*((v(op) + v(on))/2 - v(vcmi))))
+lcm     cmx  cmc  1g
+.ends loopcfg
+
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
+vdd     vdd    0      {vdd}
+vcm     vcms   0      0.3
+rcm     vcms   vcmi   50
+ccm     vcmi   0      1n
+vhi     hi     0      {vdd}
+vlo     lo     0      0
+
+* ------------------------------------------------------------------------------
+* Configurations
+* ------------------------------------------------------------------------------
+* name   p1  rst cs  ld
+* a      hi  lo  lo  1    p1: sampling, int2 and summing loads on v1
+* b      lo  lo  hi  0    p2: transfer, v1 unloaded
+* c      lo  lo  hi  1    p2 with the loads left on
+* d      hi  hi  lo  1    reset during p1
+* e      lo  hi  lo  0    reset during p2 (p2 gated off)
+.param  vinj = 1
+
+* differential, voltage injection
+xav     avop avon avnp avnn avs avs vdd vcmi hi lo lo loopcfg ld=1
+xbv     bvop bvon bvnp bvnn bvs bvs vdd vcmi lo lo hi loopcfg ld=0
+xcv     cvop cvon cvnp cvnn cvs cvs vdd vcmi lo lo hi loopcfg ld=1
+xdv     dvop dvon dvnp dvnn dvs dvs vdd vcmi hi hi lo loopcfg ld=1
+xev     evop evon evnp evnn evs evs vdd vcmi lo hi lo loopcfg ld=0
+vavp    avnp avop dc 0 ac 0.5
+vavn    avnn avon dc 0 ac -0.5
+vbvp    bvnp bvop dc 0 ac 0.5
+vbvn    bvnn bvon dc 0 ac -0.5
+vcvp    cvnp cvop dc 0 ac 0.5
+vcvn    cvnn cvon dc 0 ac -0.5
+vdvp    dvnp dvop dc 0 ac 0.5
+vdvn    dvnn dvon dc 0 ac -0.5
+vevp    evnp evop dc 0 ac 0.5
+vevn    evnn evon dc 0 ac -0.5
+
+* differential, current injection
+xai     aiop aion ainp ainn ais ais vdd vcmi hi lo lo loopcfg ld=1
+xbi     biop bion binp binn bis bis vdd vcmi lo lo hi loopcfg ld=0
+xci     ciop cion cinp cinn cis cis vdd vcmi lo lo hi loopcfg ld=1
+xdi     diop dion dinp dinn dis dis vdd vcmi hi hi lo loopcfg ld=1
+xei     eiop eion einp einn eis eis vdd vcmi lo hi lo loopcfg ld=0
+vaip    ainp aiop 0
+vain    ainn aion 0
+vbip    binp biop 0
+vbin    binn bion 0
+vcip    cinp ciop 0
+vcin    cinn cion 0
+vdip    dinp diop 0
+vdin    dinn dion 0
+veip    einp eiop 0
+vein    einn eion 0
+iaip    0 ainp dc 0 ac 0.5
+iain    0 ainn dc 0 ac -0.5
+ibip    0 binp dc 0 ac 0.5
+ibin    0 binn dc 0 ac -0.5
+icip    0 cinp dc 0 ac 0.5
+icin    0 cinn dc 0 ac -0.5
+idip    0 dinp dc 0 ac 0.5
+idin    0 dinn dc 0 ac -0.5
+ieip    0 einp dc 0 ac 0.5
+iein    0 einn dc 0 ac -0.5
+
+* common mode, voltage injection (cmsense drives, cmctl is loaded)
+xaw     awop awon awop awon aws awc vdd vcmi hi lo lo loopcfg ld=1
+xbw     bwop bwon bwop bwon bws bwc vdd vcmi lo lo hi loopcfg ld=0
+xcw     cwop cwon cwop cwon cws cwc vdd vcmi lo lo hi loopcfg ld=1
+xdw     dwop dwon dwop dwon dws dwc vdd vcmi hi hi lo loopcfg ld=1
+xew     ewop ewon ewop ewon ews ewc vdd vcmi lo hi lo loopcfg ld=0
+vaw     awc aws dc 0 ac 1
+vbw     bwc bws dc 0 ac 1
+vcw     cwc cws dc 0 ac 1
+vdw     dwc dws dc 0 ac 1
+vew     ewc ews dc 0 ac 1
+
+* common mode, current injection
+xaj     ajop ajon ajop ajon ajs ajc vdd vcmi hi lo lo loopcfg ld=1
+xbj     bjop bjon bjop bjon bjs bjc vdd vcmi lo lo hi loopcfg ld=0
+xcj     cjop cjon cjop cjon cjs cjc vdd vcmi lo lo hi loopcfg ld=1
+xdj     djop djon djop djon djs djc vdd vcmi hi hi lo loopcfg ld=1
+xej     ejop ejon ejop ejon ejs ejc vdd vcmi lo hi lo loopcfg ld=0
+vaj     ajc ajs 0
+vbj     bjc bjs 0
+vcj     cjc cjs 0
+vdj     djc djs 0
+vej     ejc ejs 0
+iaj     0 ajc dc 0 ac 1
+ibj     0 bjc dc 0 ac 1
+icj     0 cjc dc 0 ac 1
+idj     0 djc dc 0 ac 1
+iej     0 ejc dc 0 ac 1
+
+.nodeset v(avop)=0.3 v(avon)=0.3 v(bvop)=0.3 v(bvon)=0.3 v(cvop)=0.3 v(cvon)=0.3
+.nodeset v(dvop)=0.3 v(dvon)=0.3 v(evop)=0.3 v(evon)=0.3
+.nodeset v(aiop)=0.3 v(aion)=0.3 v(biop)=0.3 v(bion)=0.3 v(ciop)=0.3 v(cion)=0.3
+.nodeset v(diop)=0.3 v(dion)=0.3 v(eiop)=0.3 v(eion)=0.3
+.nodeset v(awop)=0.3 v(awon)=0.3 v(bwop)=0.3 v(bwon)=0.3 v(cwop)=0.3 v(cwon)=0.3
+.nodeset v(dwop)=0.3 v(dwon)=0.3 v(ewop)=0.3 v(ewon)=0.3
+.nodeset v(ajop)=0.3 v(ajon)=0.3 v(bjop)=0.3 v(bjon)=0.3 v(cjop)=0.3 v(cjon)=0.3
+.nodeset v(djop)=0.3 v(djon)=0.3 v(ejop)=0.3 v(ejon)=0.3
+
+.ac dec 40 1k 1g
+
+.control
+run
+
+* Middlebrook: T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -vo/vn, Ti = io/in
+let pmdiff = 180
+let pmcm = 180
+foreach k a b c d e
+  let tv = -(v({$k}vop) - v({$k}von)) / (v({$k}vnp) - v({$k}vnn))
+  let iod = i(v{$k}ip) - i(v{$k}in)
+  let ti = iod / (1 - iod)
+  let tl = (tv * ti - 1) / (tv + ti + 2)
+  let tdb = db(tl)
+  let tph = 180 / pi * cph(tl)
+  meas ac fu when tdb=0 fall=1
+  meas ac phu find tph at=fu
+  let pm = 180 + phu
+  echo "configuration $k: differential unity gain $&fu Hz, margin $&pm deg"
+  if pm < pmdiff
+    let pmdiff = pm
+  end
+
+  let tvc = -v({$k}ws) / v({$k}wc)
+  let ioc = i(v{$k}j)
+  let tic = ioc / (1 - ioc)
+  let tlc = (tvc * tic - 1) / (tvc + tic + 2)
+  let tcdb = db(tlc)
+  let tcph = 180 / pi * cph(tlc)
+  meas ac fuc when tcdb=0 fall=1
+  meas ac phuc find tcph at=fuc
+  let pmc = 180 + phuc
+  echo "configuration $k: common-mode unity gain $&fuc Hz, margin $&pmc deg"
+  if pmc < pmcm
+    let pmcm = pmc
+  end
+end
+echo "pm_deg = $&pmdiff"
+echo "cm_pm_deg = $&pmcm"
+.endc
+.end

@@ -1,0 +1,91 @@
+int1_offset: first integrator input offset from its drift at zero input
+* ==============================================================================
+* int1_offset.sp  First integrator offset from drift per cycle
+* ==============================================================================
+
+.include spice/gincr_boot.sp
+.include spice/gincr_ota1.sp
+.include spice/gincr_int1.sp
+
+* ------------------------------------------------------------------------------
+* Supplies, references and bias
+* ------------------------------------------------------------------------------
+* supply ramp from zero (uic), so the run starts like a power-up and not
+* from an operating point that may hold the amplifier latched
+vdd     vdd    0      pwl(0 0 200n {vdd})
+vrp     vrps   0      0.85
+rrp     vrps   vrefp  50
+crp     vrefp  0      1n
+vrn     vrns   0      0.35
+rrn     vrns   vrefn  50
+crn     vrefn  0      1n
+vcm     vcms   0      0.3
+rcm     vcms   vcmi   50
+ccm     vcmi   0      1n
+* ibias is sunk by the bias block, here a 5 uA current sink
+ibias   ibias  0      5u
+
+* ------------------------------------------------------------------------------
+* Input, zero differential
+* ------------------------------------------------------------------------------
+vin     vins   0      0.6
+rinp    vins   vinp   1k
+cinp    vinp   0      100p
+rinn    vins   vinn   1k
+cinn    vinn   0      100p
+
+* ------------------------------------------------------------------------------
+* Phases and selection, 1 ns edges through 100 ohm
+* ------------------------------------------------------------------------------
+vp1     p1s    0      pulse({vdd} 0 500n 1n 1n 499n 1000n)
+vp1d    p1ds   0      pulse({vdd} 0 503n 1n 1n 499n 1000n)
+vp2     p2s    0      pulse(0 {vdd} 560n  1n 1n 439n 1000n)
+vp2d    p2ds   0      pulse(0 {vdd} 560n  1n 1n 442n 1000n)
+vrst    rsts   0      pwl(0 {vdd} 530n {vdd} 531n 0)
+rp1     p1s    p1     100
+rp1d    p1ds   p1d    100
+rp2     p2s    p2     100
+rp2d    p2ds   p2d    100
+rrst    rsts   int_rst 100
+* d = 0: four elements high
+vsh     selh   0      {vdd}
+rs0     selh   sel0   100
+rs1     selh   sel1   100
+rs2     selh   sel2   100
+rs3     selh   sel3   100
+rs4     0      sel4   100
+rs5     0      sel5   100
+rs6     0      sel6   100
+rs7     0      sel7   100
+
+* ------------------------------------------------------------------------------
+* Device under test and its loads
+* ------------------------------------------------------------------------------
+xdut    vinp vinn vrefp vrefn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++       p1 p1d p2 p2d int_rst v1p v1n vcmi ibias vdd 0 gincr_int1
+* int2 sampling capacitor and summing network v1 capacitor
+cl2p    v1p    0      250f
+cl2n    v1n    0      250f
+clsp    v1p    0      800f
+clsn    v1n    0      800f
+
+
+.tran 1n 8u 0 5n uic
+.save v(v1p) v(v1n)
+
+.control
+run
+let v1d = v(v1p) - v(v1n)
+
+* Each cycle adds (vind + vos)/2 to v1d at d = 0, so the input-referred offset
+* is twice the drift per cycle. A positive offset is one that moves v1d as a
+* positive differential input would. The row bounds its size, so the absolute
+* value is printed. The first three cycles let the CMFB settle after power-up.
+meas tran va find v1d at=3990n
+meas tran vb find v1d at=7990n
+let offset = 2 * (vb - va) / 4 * 1000
+echo "signed input offset: $&offset mV"
+let offset_abs = abs(offset)
+echo "offset_mv = $&offset_abs"
+.endc
+.end

@@ -1,0 +1,102 @@
+int1_settle: first integrator settling after a full DAC step
+* ==============================================================================
+* int1_settle.sp  First integrator settling to 0.1% of a DAC step
+* ==============================================================================
+
+.include spice/gincr_boot.sp
+.include spice/gincr_ota1.sp
+.include spice/gincr_int1.sp
+
+* ------------------------------------------------------------------------------
+* Supplies, references and bias
+* ------------------------------------------------------------------------------
+* supply ramp from zero (uic), so the run starts like a power-up and not
+* from an operating point that may hold the amplifier latched
+vdd     vdd    0      pwl(0 0 200n {vdd})
+vrp     vrps   0      0.85
+rrp     vrps   vrefp  50
+crp     vrefp  0      1n
+vrn     vrns   0      0.35
+rrn     vrns   vrefn  50
+crn     vrefn  0      1n
+vcm     vcms   0      0.3
+rcm     vcms   vcmi   50
+ccm     vcmi   0      1n
+* 5 uA sink standing in for the bias block
+ibias   ibias  0      5u
+
+* ------------------------------------------------------------------------------
+* Input at zero differential
+* ------------------------------------------------------------------------------
+vin     vins   0      0.6
+rinp    vins   vinp   1k
+cinp    vinp   0      100p
+rinn    vins   vinn   1k
+cinn    vinn   0      100p
+
+* ------------------------------------------------------------------------------
+* Phases, 1 ns edges through 100 ohm
+* ------------------------------------------------------------------------------
+* Reset is held for three cycles to let the CMFB settle, with no transfer in
+* those cycles. The first transfer is at 2560 ns.
+vp1     p1s    0      pulse({vdd} 0 500n 1n 1n 499n 1000n)
+vp1d    p1ds   0      pulse({vdd} 0 503n 1n 1n 499n 1000n)
+vp2     p2s    0      pulse(0 {vdd} 2560n 1n 1n 439n 1000n)
+vp2d    p2ds   0      pulse(0 {vdd} 2560n 1n 1n 442n 1000n)
+vrst    rsts   0      pwl(0 {vdd} 2530n {vdd} 2531n 0)
+rp1     p1s    p1     100
+rp1d    p1ds   p1d    100
+rp2     p2s    p2     100
+rp2d    p2ds   p2d    100
+rrst    rsts   int_rst 100
+
+* d = -4 in the cycle at 2560 ns, then d = +4 at 3560 ns
+vsel    sels   0      pwl(0 0 3530n 0 3531n {vdd})
+rs0     sels   sel0   100
+rs1     sels   sel1   100
+rs2     sels   sel2   100
+rs3     sels   sel3   100
+rs4     sels   sel4   100
+rs5     sels   sel5   100
+rs6     sels   sel6   100
+rs7     sels   sel7   100
+
+* ------------------------------------------------------------------------------
+* Device under test and its loads
+* ------------------------------------------------------------------------------
+xdut    vinp vinn vrefp vrefn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
++       p1 p1d p2 p2d int_rst v1p v1n vcmi ibias vdd 0 gincr_int1
+* int2 sampling capacitor and summing network v1 capacitor, left on in p2
+cl2p    v1p    0      250f
+cl2n    v1n    0      250f
+clsp    v1p    0      800f
+clsn    v1n    0      800f
+
+
+.tran 0.2n 4u 0 2n uic
+.save v(v1p) v(v1n)
+
+.control
+run
+let v1d = v(v1p) - v(v1n)
+
+* 0.1% of the 0.25 V step, against the value just before p2 falls
+meas tran vend1 find v1d at=2995n
+meas tran vend2 find v1d at=3995n
+meas tran vbeg2 find v1d at=3550n
+let err1 = abs(v1d - vend1)
+let err2 = abs(v1d - vend2)
+let band = 0.25e-3
+meas tran tl1 when err1=band fall=last from=2560n to=2995n
+meas tran tl2 when err2=band fall=last from=3560n to=3995n
+let step = vbeg2 - vend2
+echo "step of the second transfer: $&step V"
+let tset1 = (tl1 - 2560e-9) * 1e9
+let tset2 = (tl2 - 3560e-9) * 1e9
+let tset = tset1
+if tset2 > tset1
+  let tset = tset2
+end
+echo "t_settle_ns = $&tset"
+.endc
+.end

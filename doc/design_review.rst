@@ -1,0 +1,111 @@
+=====================
+gincr design review
+=====================
+
+The plan of gincr was reviewed before design work by reviewers who had no
+part in it and who were given only the specification, the locked limits and
+the plan. They worked concrete cases through it by hand and with small
+behavioural loop models, and ran no circuit simulation. Every fix below is in
+the plan and in the circuits. No limit of the specification was eased.
+
+1. Findings
+===========
+
+The table gives each finding with its failing case, its severity, the fix and
+the test or run that covers it. A covering figure names the bench and corner
+that printed it. Figures come from the schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - An integrator reset that joins OTA inputs to outputs at 0.6 V starves
+       the PMOS input stage at ss_cold and leaves about 0.7 mV of error in
+       cycle 1 at N = 64 and +0.3 V.
+     - Serious
+     - Every integrator input and output, bottom plate, summing node and
+       comparator input sits at vcmi (about 0.3 V) with NMOS switches. The
+       first integrator has a gain of 1/2.
+     - convert64 prints the OTA1 and OTA2 input common mode against vcmi
+       (``ota1_cm_mv``, ``ota2_cm_mv``) and the tail Vsd (``ota1_vsd_min_v``,
+       ``ota2_vsd_min_v``) in phase 2 of the reset cycle and cycles 1 to 3,
+       at every corner. RESULT_R1
+   * - R2
+     - Settling budgeted at typical with no margin takes 426 ns at ss_cold
+       against 350 ns.
+     - Serious
+     - Budget set at ss_cold with worst-case capacitors, GBW of at least
+       7.2 MHz there with the real phase-2 load.
+     - int1_settle at every corner, row settle. RESULT_R2
+   * - R3
+     - The ladder current through 50 ohm on the DAC reference pins gives a
+       0.6 mV gain error at +-0.3 V.
+     - Serious
+     - Separate ladder reference pins (vrefp_q, vrefn_q). The DAC pins are
+       decoupled on the bench with 20 ohm of source.
+     - convert64 prints ``vref_shift_uv``, the change of the average vrefp
+       minus vrefn between the three conversions (limit 100 uV). RESULT_R3
+   * - R4
+     - Eight comparators lower the summing gain to 0.10 to 0.15 and their
+       kickback moves the floating summing node by 0.25 to 0.4 V.
+     - Serious
+     - Summing capacitors of 200 : 800 : 400 fF, ladder taps set for the
+       measured summing gain, summing inputs held until the decision is
+       latched (p1s).
+     - quant prints the input-referred thresholds in units of Delta and the
+       summing node's common mode at the decision, at every corner.
+       RESULT_R4
+   * - R5
+     - A loop bench of the easiest configuration hides a phase margin of 32
+       degrees in reset during phase 2.
+     - Serious
+     - p2 is gated off while int_rst is high. The loop benches report the
+       worst margin over the phase-1, phase-2 and reset configurations.
+     - int1_loop and int2_loop at every corner, rows loop1, loop1_cm, loop2
+       and loop2_cm. RESULT_R5
+   * - R6
+     - A tenth-width OTA1 input pair moves only flicker noise and is not
+       caught. A patch inside the drawn first integrator never reaches the
+       simulated extraction.
+     - Serious
+     - Circuit faults go into blocks that stay schematic or into the layout
+       script: bias start-up device left out, Cint2 at half its value, a DAC
+       unit capacitor wired to its neighbour, a Smart-DEM that picks the
+       largest weights.
+     - ``signoff run signoff/gincr.toml`` plants bias_no_startup (row
+       startup). RESULT_R6
+   * - R7
+     - convert256 as one process takes 40 to 65 minutes.
+     - Serious
+     - convert256 and convert64 run their three inputs as three ngspice
+       processes side by side.
+     - RESULT_R7
+   * - R8
+     - The residue bound of 2 x 60 uV was understated above 0.375 V.
+     - Minor
+     - The accuracy budget holds 2 x 60 uV of residue.
+     - The real-number model's DC sweep, not built yet. Listed in
+       signoff/pending.
+   * - R9
+     - done appeared only when the result changed, and the mode of a result
+       was unknown.
+     - Minor
+     - done pulses once per conversion and result_n256 is loaded with the
+       result.
+     - tests/test_seq.py checks one done for every conversion and
+       result_n256 over both modes in Icarus. The logic bench of the model is
+       not built yet.
+   * - R10
+     - The power row left out the sequencer.
+     - Minor
+     - The flow reports the sequencer power, and the locked goal
+       total_power_uw adds it.
+     - The flow is not built yet, so the goal is listed in signoff/pending.
+       tests/test_convert.py checks the power arithmetic with a known
+       current.

@@ -1,0 +1,161 @@
+=====================
+gincr design failures
+=====================
+
+Each entry is a failure met while designing, with its cause and the fix that
+was made. Figures name the bench that showed them.
+
+1. Bias and clocks
+==================
+
+1.1 Bias mirror ratio of 19 instead of 8
+   A single-finger 2 um device mirrored to a single-finger 16 um device in
+   weak inversion did not scale with width in the PSP model. Every mirror of
+   gincr_bias is now built from 2 um unit fingers set by ``ng``.
+
+1.2 Start-up device stayed on
+   The sense node reached only 0.27 V and could not overcome the start-up
+   pull-up, so the start device kept injecting and the bias currents doubled
+   (bias_start at tt). The pull-up was lengthened to 40 um and the sense
+   device was made a copy of the core device.
+
+1.3 vcmi divider starved the bias core
+   A divider hung on the core diode pulled current from it, and at ss_cold the
+   core fell to 0.04 uA. vcmi now comes from a branch of its own.
+
+1.4 Start-up fault not caught at first
+   With the start device removed the core still started, from the supply ramp
+   coupling and leakage (1.8, 6.4 and 0.96 us at tt, ss_cold and ff_hot), so
+   the planted fault did not fail the startup row. Capacitors from the PMOS
+   gate to vdd and from the NMOS gate to vss now hold the zero-current state
+   through the ramp, which is the state a real start-up circuit must leave.
+
+1.5 Phase-2 to phase-1 gap of 1.9 ns
+   The reset of the delay chain was slow, so p1s rose 1.5 ns after p2s fell
+   (clkgen at tt). clk now ends p2 and p2s directly, and p1 and p1s rise
+   through a 4 to 8 ns delay cell.
+
+2. First integrator
+===================
+
+2.1 Common-mode latch at the operating point
+   With int_rst high the OTA1 inputs follow its outputs, and a state with both
+   outputs at vdd holds the PMOS input pair off. The operating-point solver
+   chose that state and the CMFB took about 6 us to leave it. The CMFB now
+   refreshes every half cycle with larger refresh capacitors, and every
+   transient bench of int1 and the converter starts from a supply ramp with
+   ``uic`` instead of an operating point.
+
+2.2 No common-mode refresh during reset
+   The CMFB was clocked by p2, which is gated off while int_rst is high, so
+   the output common mode drifted through the reset cycle. The CMFB is now
+   clocked from p1 alone through a local non-overlap pair.
+
+2.3 Slow first-stage common-mode loop
+   First-stage loads that were diodes through long triode devices settled
+   slowly, and int1_settle gave 433 ns at tt. Each load is now split into a
+   fixed half on vbn and a half controlled by the common mode.
+
+2.4 Tail starved at ss_cold
+   A 20/80 split of the first-stage loads raised the input and output common
+   mode to 0.43 V at ss_cold and left 0.17 V across the tail. A 50/50 split
+   holds the common mode at 0.27 to 0.29 V.
+
+2.5 Latch breaker cost gain and current at ff_hot
+   An NMOS latch breaker lowered the DC gain to 50.6 dB and raised the current
+   to 88 uA at ff_hot. It was removed, and the supply-ramp start of 2.1 is
+   relied on instead.
+
+2.6 Timestep too small in the offset bench
+   Two of 30 mismatch samples of int1_offset stopped with a timestep too small
+   at vrefp. The bench now limits the step to 5 ns.
+
+2.7 Input noise above the limit
+   int1_noise gives 54.2 uV at N = 256 and 65.5 uV at N = 64 at tt against
+   15 and 30 uV. Flicker noise of the OTA1 input pair makes 51 uV of it. An
+   80u/2u pair lowered the total to 35.5 uV and longer NMOS loads to 50.6 uV,
+   which is not enough, and white noise plus kT/C alone is 17.2 uV. The rows
+   stay unmet until the first integrator is chopped.
+
+3. Second integrator and quantizer
+==================================
+
+3.1 OTA2 first-stage gain of 42.6 dB
+   A plain diode and cross-coupled first-stage load gave too little gain.
+   Fixed sinks carrying 60% of each half of the tail, a cross-coupled ratio of
+   0.9 and 2 um lengths raised the DC gain to 54 dB (int2_loop at tt).
+
+3.2 OTA2 phase margin of 60.1 degrees at ff_hot
+   The nulling resistor was raised from 10 to 20 kohm and Cc from 1.0 to
+   1.3 pF, which gives 68.8 degrees (int2_loop at ff_hot).
+
+3.3 OTA2 latched with inputs and outputs near vdd
+   A reset that only shorted Cint2 closed a positive common-mode loop through
+   the input pair. The reset now puts the virtual ground and v2 at vcmi and
+   holds the CMFB node at the bias.
+
+3.4 Comparator hysteresis above 1 mV at ff_hot
+   The output latch loaded the regenerative nodes by an amount that followed
+   the last decision. Equal buffer inverters now sit between the core and a
+   NAND latch.
+
+3.5 Summing node pulled down by the comparator reset
+   The comparators reset on the strobe fall, the instant the summing reset
+   opened, and kicked about 125 mV of common mode into the floating summing
+   nodes, which then sat at 0.175 V. Each comparator now resets itself as
+   soon as its output latch holds, while p1s still connects the summing
+   inputs, and the summing node sits at 0.339 V (quant at tt).
+
+3.6 Quantizer thresholds outside their window
+   The quant bench finds only one of eight thresholds within its search
+   window, and that one 0.12 Delta off, at tt and ss_cold. Kickback of the
+   strongly driven comparators on the shared summing nodes, and threshold
+   taps kicked by up to 79 mV with 0.5 pF of decoupling, were seen. The tap
+   decoupling was raised to 1 and 4 pF with no change in the thresholds, so
+   the cause is still open.
+
+3.7 Quantizer thresholds scaled by the common-mode difference of the pairs
+   The signal pair of every comparator sat at about 0.34 V and each threshold
+   pair at 0.36 to 0.39 V, a different level for each comparator. In weak
+   inversion that changed the ratio of the two pairs' gm by up to 2 times, so
+   the converter read y = 2.4 Delta as d = 1. The ladder now gives every
+   threshold pair the same centre voltage, and the summing nodes reset to
+   vrefn_q, so that the signal pair sits at that centre too.
+
+3.8 Kickback of the decided comparators on the shared nodes
+   With the common mode fixed, the outer thresholds still moved outward by
+   about 0.08 Delta for every comparator that had already decided, and the
+   taps recovered from the strobe kick at rates set by their own ladder
+   resistance. Each comparator gate now sits behind its own 200 kohm and
+   105 fF, so every gate of a comparator sees the same kick and the first
+   decisions do not reach the shared summing nodes. All eight thresholds are
+   then within 0.05 Delta of their targets at tt, ss_cold and ff_hot
+   (quant). The isolation capacitors lower the summing gain to 0.075.
+
+4. Integration
+==============
+
+4.1 Summing network never reset in the integrator reset cycle
+   The summing network was first reset by p2, which is gated off while
+   int_rst is high, so cycle 1 would have decided on the charge of the cycle
+   before. The clock generator now gives an ungated phase p2s for it.
+
+4.2 vcmi pulled up by the second integrator's reset
+   The reset of int2 tied its outputs to vcmi while its CMFB node was held at
+   the bias, so the output stage pushed its current imbalance into the vcmi
+   line. vcmi rose from 0.30 to 0.50 V over eight reset cycles of the
+   converter. The reset now shorts Cint2 and holds only the virtual ground at
+   vcmi, which leaves the OTA in unity gain under its own CMFB.
+
+4.3 Operating point of the whole converter
+   The operating point of the converter did not converge. The conversion
+   bench starts from a supply ramp with ``uic``, which is also the start the
+   bias start-up circuit is designed for.
+
+4.4 Timestep too small in the bootstrap and the comparators
+   The whole converter stopped with a timestep too small when a bootstrapped
+   switch of the summing network turned on, and later when the comparators
+   ran their self-timed reset. Both close regenerative loops through nodes
+   that had no capacitance in the schematic. Estimated wiring capacitance of
+   1 to 3 fF on those nodes (cw_* in gincr_boot and gincr_comp) removed both
+   stops.

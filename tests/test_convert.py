@@ -1,0 +1,124 @@
+# ------------------------------------------------------------------------------
+# test_convert.py  Tests of the conversion bench's arithmetic
+# ------------------------------------------------------------------------------
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import convert  # noqa: E402
+
+VDD = 1.2
+
+
+def levels(code):
+    word = code & ((1 << 18) - 1)
+    return [VDD if word >> bit & 1 else 0.0 for bit in range(17, -1, -1)]
+
+
+# ------------------------------------------------------------------------------
+# Result arithmetic
+# ------------------------------------------------------------------------------
+def test_weight_sums_of_both_modes():
+    assert convert.weight_sum(64) == 1953
+    assert convert.weight_sum(256) == 32385
+
+
+def test_decode_signed_codes():
+    assert convert.decode(levels(4687), VDD) == 4687
+    assert convert.decode(levels(-4687), VDD) == -4687
+    assert convert.decode(levels(-1), VDD) == -1
+    assert convert.decode(levels(129540), VDD) == 129540
+
+
+def test_decode_rejects_a_level_between_rails():
+    bits = levels(5)
+    bits[3] = 0.6
+    with pytest.raises(convert.ConversionError):
+        convert.decode(bits, VDD)
+
+
+def test_decode_rejects_a_short_word():
+    with pytest.raises(convert.ConversionError):
+        convert.decode(levels(5)[1:], VDD)
+
+
+def test_volts_full_scale():
+    assert convert.volts(4 * 1953, 64) == pytest.approx(0.5)
+    assert convert.volts(-129540, 256) == pytest.approx(-0.5)
+
+
+def test_error_of_the_nearest_codes_at_n64():
+    # 0.3 V is 4687.2 codes at N = 64, so the nearest code is 12.8 uV low
+    codes = {"xm": -4687, "x0": 0, "xp": 4687}
+    assert convert.error_mv(codes, 64) == pytest.approx(0.0128, abs=1e-4)
+
+
+def test_error_removes_the_zero_code():
+    codes = {"xm": -4687 + 300, "x0": 300, "xp": 4687 + 300}
+    assert convert.error_mv(codes, 64) == pytest.approx(0.0128, abs=1e-4)
+
+
+def test_error_takes_the_worse_side_in_both_orders():
+    high_positive = {"xm": -4687, "x0": 0, "xp": 4687 + 10}
+    high_negative = {"xm": -4687 - 10, "x0": 0, "xp": 4687}
+    step = 10 * 0.5 / (4 * 1953) * 1e3
+    assert convert.error_mv(high_positive, 64) == pytest.approx(step - 0.0128, abs=1e-4)
+    assert convert.error_mv(high_negative, 64) == pytest.approx(step - 0.0128, abs=1e-4)
+    swapped = {"xm": 4687, "x0": 0, "xp": -4687}
+    assert convert.error_mv(swapped, 64) > 500
+
+
+def test_error_needs_all_three_codes():
+    with pytest.raises(convert.ConversionError):
+        convert.error_mv({"xm": -4687, "xp": 4687}, 64)
+
+
+def test_power_sign_and_scale():
+    assert convert.power_uw(-100e-6, 1.2) == pytest.approx(120.0)
+
+
+# ------------------------------------------------------------------------------
+# Log reading
+# ------------------------------------------------------------------------------
+def test_read_log_takes_measures():
+    text = "t_done              =  7.753e-05\nb_r0 = 1.2 targ= 3\ngincr_done\n"
+    values = convert.read_log(text)
+    assert values["t_done"] == pytest.approx(7.753e-05)
+    assert values["b_r0"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("text", [
+    "t_done = 1e-6\n",
+    "Error: measure b_r0 failed\ngincr_done\n",
+    "doAnalyses: TRAN:  Timestep too small\ngincr_done\n",
+])
+def test_read_log_rejects_broken_runs(text):
+    with pytest.raises(convert.ConversionError):
+        convert.read_log(text)
+
+
+def test_reset_levels_pick_the_worst_in_both_orders():
+    def run(cm, tail):
+        values = {}
+        for cycle in convert.PROBE_CYCLES:
+            values.update({f"vcmi_{cycle}": 0.3, f"ota1_vgp_{cycle}": 0.3 + cm, f"ota1_vgn_{cycle}": 0.3 + cm,
+                           f"ota1_tail_{cycle}": tail, f"ota2_vgp_{cycle}": 0.3, f"ota2_vgn_{cycle}": 0.3,
+                           f"ota2_tail_{cycle}": 0.9})
+        return values
+    for order in ((0.005, -0.012), (-0.012, 0.005)):
+        runs = {"xm": run(order[0], 0.95), "x0": run(order[1], 0.85)}
+        levels_found = convert.reset_levels(runs, 1.2)
+        assert levels_found["ota1_cm_mv"] == pytest.approx(-12.0)
+        assert levels_found["ota1_vsd_min_v"] == pytest.approx(0.25)
+
+
+def test_main_fails_without_signoff_environment():
+    process = subprocess.run([sys.executable, str(ROOT / "benches/convert.py"), "64"], cwd=ROOT,
+                             env={"PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    assert process.returncode != 0
+    assert " = " not in process.stdout
