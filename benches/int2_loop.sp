@@ -24,8 +24,7 @@ xcip   fbp   v2p   cap_cmim w=12.9u l=12.9u
 xcin   fbn   v2n   cap_cmim w=12.9u l=12.9u
 xrgp   fbp   rst   vcmi  0     sg13_lv_nmos w=1u    l=0.13u ng=1
 xrgn   fbn   rst   vcmi  0     sg13_lv_nmos w=1u    l=0.13u ng=1
-xrop   v2p   rst   fbp   0     sg13_lv_nmos w=1u    l=0.13u ng=1
-xron   v2n   rst   fbn   0     sg13_lv_nmos w=1u    l=0.13u ng=1
+xrov   v2p   rst   v2n   0     sg13_lv_nmos w=1u    l=0.13u ng=1
 bdcp   dcp   0     v = v(vcmi) + (v(v2p)-v(v2n))/2
 bdcn   dcn   0     v = v(vcmi) - (v(v2p)-v(v2n))/2
 rdcp   dcp   fbp   1e9
@@ -100,9 +99,10 @@ xd dp dn z  gp gn fp fn cf cc ck1 ck2 rst rstb s1 vcmi vdd int2cfg
 xc z  z  dc1 hp hn ep en df dd ck1 ck2 rst rstb s1 vcmi vdd int2cfg
 
 * Phase margin at the last 0 dB crossing, interpolated between the two
-* frequency points around it. In reset the amplifier output and inputs are
-* held at vcmi and the common-mode sense node at the bias, so its loops stay
-* below 0 dB. Such a loop counts as 999 degrees, and its peak gain is printed.
+* frequency points around it. In reset the amplifier inputs are held at vcmi
+* and its outputs shorted together, so the differential loop is open and only
+* the common-mode loop remains. A loop that stays below 0 dB counts as 999
+* degrees, and its peak gain is printed.
 .control
 set num_threads=1
 op

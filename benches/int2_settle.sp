@@ -43,7 +43,7 @@ cv1n   v1n   0     4p
 * ------------------------------------------------------------------------------
 * Device under test and its summing-network load
 * ------------------------------------------------------------------------------
-xdut   v1p   v1n   p1    p2    rst   v2p   v2n   vcmi  ib    vdd   0 gincr_int2
+xdut   v1p   v1n   p1    p2    p2    rst   v2p   v2n   vcmi  ib    vdd   0 gincr_int2
 
 * v2 drives 400 fF of summing capacitor per side in p1s, reset to vcmi in p2s.
 * The summing node side is taken as ground, which is the heavier case.

@@ -144,8 +144,11 @@ was made. Figures name the bench that showed them.
    The reset of int2 tied its outputs to vcmi while its CMFB node was held at
    the bias, so the output stage pushed its current imbalance into the vcmi
    line. vcmi rose from 0.30 to 0.50 V over eight reset cycles of the
-   converter. The reset now shorts Cint2 and holds only the virtual ground at
-   vcmi, which leaves the OTA in unity gain under its own CMFB.
+   converter. Shorting Cint2 and pinning the virtual ground still left 1.2 uA
+   flowing into vcmi, measured with a probe in each block's vcmi lead. The
+   reset now pins only the virtual ground to vcmi and shorts the two outputs
+   together, and the CMFB of OTA2 is refreshed on the ungated p2s, so it keeps
+   the output common mode at vcmi through the reset cycle.
 
 4.3 Operating point of the whole converter
    The operating point of the converter did not converge. The conversion

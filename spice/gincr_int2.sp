@@ -2,13 +2,15 @@
 * gincr_int2.sp  Second integrator, switched-capacitor, gain one
 * ==============================================================================
 
-.subckt gincr_int2 v1p v1n p1 p2 int_rst v2p v2n vcmi ibias vdd vss
+.subckt gincr_int2 v1p v1n p1 p2 p2s int_rst v2p v2n vcmi ibias vdd vss
 
 * ------------------------------------------------------------------------------
 * Amplifier
 * ------------------------------------------------------------------------------
 * vgp faces v2p through Cint2, so it drives the inverting input.
-xota   vgn   vgp   v2p   v2n   cmfb  cmfb  p1    p2    ibias vcmi  vdd   vss gincr_ota2
+* The CMFB refresh runs on the ungated p2s, so the output common mode stays
+* regulated through the reset cycle, when p2 is held low.
+xota   vgn   vgp   v2p   v2n   cmfb  cmfb  p1    p2s   ibias vcmi  vdd   vss gincr_ota2
 
 * ------------------------------------------------------------------------------
 * Sampling capacitors
@@ -31,14 +33,15 @@ xs4n   bn    p2    vgn   vss   sg13_lv_nmos w=1u    l=0.13u ng=1
 xcip   vgp   v2p   cap_cmim w=12.9u l=12.9u mm_ok=1             ; Cint2 = 250 fF
 xcin   vgn   v2n   cap_cmim w=12.9u l=12.9u mm_ok=1
 
-* Reset shorts Cint2 and holds the virtual ground at vcmi, so the OTA sits in
-* unity gain with its inputs pinned and cannot latch with its input pair off.
-* The output is not tied to vcmi: that forced the output stage's current
-* imbalance into the vcmi line, which rose by 0.17 V over eight reset cycles.
+* Reset holds the virtual ground at vcmi and shorts the outputs together, so
+* Cint2 loses its differential charge and the CMFB alone sets the output
+* common mode. Pinning the outputs to vcmi as well forced the output stage's
+* current imbalance into the vcmi line (1.2 uA, vcmi up by 0.14 V), and
+* shorting Cint2 alone closes a positive common-mode loop through the input
+* pair.
 xrgp   vgp   int_rst vcmi vss  sg13_lv_nmos w=1u    l=0.13u ng=1
 xrgn   vgn   int_rst vcmi vss  sg13_lv_nmos w=1u    l=0.13u ng=1
-xrop   v2p   int_rst vgp  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
-xron   v2n   int_rst vgn  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+xrov   v2p   int_rst v2n  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Wire loads
