@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all seq test signoff convert ci clean
+.PHONY: all seq test covering signoff convert convert64 ci clean
 
 all: seq
 
@@ -26,6 +26,16 @@ test: seq
 	$(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------------------
+# Block benches that no locked row reads, at the three corners
+# ------------------------------------------------------------------------------
+COVERING := quant int2_settle comp clkgen
+
+covering: seq
+	@for bench in $(COVERING); do \
+	  $(SIGNOFF) sim signoff/gincr.toml $$bench --corner tt,ss_cold,ff_hot || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
 signoff: seq
@@ -33,7 +43,22 @@ signoff: seq
 	  $(SIGNOFF) run $$config || status=1; \
 	done; echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-ci: test signoff
+ci: test covering signoff
+
+# ------------------------------------------------------------------------------
+# Whole conversions outside CI
+# ------------------------------------------------------------------------------
+# The conversion benches are bounded at 10 minutes for CI. These targets run a
+# copy of the configuration with a 5-hour bound, written under build/.
+build/long/gincr.toml: signoff/gincr.toml
+	mkdir -p build/long
+	sed 's/^minutes = 10$$/minutes = 300/' $< > $@
+
+convert: seq build/long/gincr.toml
+	$(SIGNOFF) sim build/long/gincr.toml convert256 --corner tt
+
+convert64: seq build/long/gincr.toml
+	$(SIGNOFF) sim build/long/gincr.toml convert64 --corner tt
 
 clean:
 	rm -rf build
