@@ -49,10 +49,10 @@ ci: test covering signoff
 # Whole conversions outside CI
 # ------------------------------------------------------------------------------
 # The conversion benches are bounded at 10 minutes for CI. These targets run a
-# copy of the configuration with a 5-hour bound, written under build/.
+# copy of the configuration with an 8-hour bound, written under build/.
 build/long/gincr.toml: signoff/gincr.toml
 	mkdir -p build/long
-	sed 's/^minutes = 10$$/minutes = 300/' $< > $@
+	sed 's/^minutes = 10$$/minutes = 480/' $< > $@
 
 convert: seq build/long/gincr.toml
 	$(SIGNOFF) sim build/long/gincr.toml convert256 --corner tt

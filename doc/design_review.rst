@@ -35,32 +35,43 @@ that printed it. Figures come from the schematic with estimated wire loads.
      - convert64 prints the OTA1 and OTA2 input common mode against vcmi
        (``ota1_cm_mv``, ``ota2_cm_mv``) and the tail Vsd (``ota1_vsd_min_v``,
        ``ota2_vsd_min_v``) in phase 2 of the reset cycle and cycles 1 to 3,
-       at every corner. RESULT_R1
+       at every corner. That run stops at its 10-minute bound in CI before
+       cycle 1, so no figure exists yet and the covering run is open.
    * - R2
      - Settling budgeted at typical with no margin takes 426 ns at ss_cold
        against 350 ns.
      - Serious
      - Budget set at ss_cold with worst-case capacitors, GBW of at least
        7.2 MHz there with the real phase-2 load.
-     - int1_settle at every corner, row settle. RESULT_R2
+     - int1_settle at every corner, row settle: 208.5 ns at ss_cold,
+       282.5 ns at ff_hot and 206.2 ns at tt (``signoff run`` in CI,
+       schematic). The aim of 300 ns at ss_cold is met.
    * - R3
      - The ladder current through 50 ohm on the DAC reference pins gives a
        0.6 mV gain error at +-0.3 V.
      - Serious
      - Separate ladder reference pins (vrefp_q, vrefn_q). The DAC pins are
-       decoupled on the bench with 20 ohm of source.
+       decoupled on the bench with 20 ohm of source and 200 pF.
      - convert64 prints ``vref_shift_uv``, the change of the average vrefp
-       minus vrefn between the three conversions (limit 100 uV). RESULT_R3
+       minus vrefn between the three conversions (limit 100 uV). The bench
+       stops at its 10-minute bound in CI, so this figure does not exist yet
+       and the covering run is open.
    * - R4
      - Eight comparators lower the summing gain to 0.10 to 0.15 and their
        kickback moves the floating summing node by 0.25 to 0.4 V.
      - Serious
      - Summing capacitors of 200 : 800 : 400 fF, ladder taps set for the
        measured summing gain, summing inputs held until the decision is
-       latched (p1s).
+       latched (p1s). In the circuit every comparator gate also sits behind
+       its own 200 kohm and 105 fF, and every threshold pair shares the
+       common mode of the signal pair, which lowers the summing gain to
+       0.075 (design failures 3.7 and 3.8).
      - quant prints the input-referred thresholds in units of Delta and the
-       summing node's common mode at the decision, at every corner.
-       RESULT_R4
+       summing node's common mode at the decision, at every corner, in
+       ``make covering``. At the bench's resolution of 0.05 Delta, all
+       eight thresholds are within 0.05 Delta of (i - 4.5) Delta at tt,
+       ss_cold and ff_hot, and the common mode is 0.372 to 0.373 V (quant in
+       ``make covering`` in CI, schematic).
    * - R5
      - A loop bench of the easiest configuration hides a phase margin of 32
        degrees in reset during phase 2.
@@ -68,7 +79,10 @@ that printed it. Figures come from the schematic with estimated wire loads.
      - p2 is gated off while int_rst is high. The loop benches report the
        worst margin over the phase-1, phase-2 and reset configurations.
      - int1_loop and int2_loop at every corner, rows loop1, loop1_cm, loop2
-       and loop2_cm. RESULT_R5
+       and loop2_cm. The worst margins are 63.6 degrees (OTA1, ff_hot),
+       81.4 degrees (OTA1 common mode, ss_cold), 68.8 degrees (OTA2, ff_hot)
+       and 117.8 degrees (OTA2 common mode, ff_hot) in ``signoff run`` in
+       CI.
    * - R6
      - A tenth-width OTA1 input pair moves only flicker noise and is not
        caught. A patch inside the drawn first integrator never reaches the
@@ -79,13 +93,23 @@ that printed it. Figures come from the schematic with estimated wire loads.
        unit capacitor wired to its neighbour, a Smart-DEM that picks the
        largest weights.
      - ``signoff run signoff/gincr.toml`` plants bias_no_startup (row
-       startup). RESULT_R6
+       startup) and shows it caught. The other three faults come with the
+       model, the layout and the logic bench, and are listed in
+       signoff/pending.
    * - R7
      - convert256 as one process takes 40 to 65 minutes.
      - Serious
      - convert256 and convert64 run their three inputs as three ngspice
        processes side by side.
-     - RESULT_R7
+     - Not met. The first landing measured 47 s per simulated clock cycle
+       for the whole converter at tt before the quantizer's gate isolation
+       (Gear, reltol 1e-4, 16 us in 747 s) and 97 s per cycle after it
+       (11.5 us in 1119 s, with other runs on the machine), against the
+       3 to 5 s that the plan assumed. One convert64 process then needs one
+       to two hours and one convert256 process four to seven, so both benches
+       are bounded at 10 minutes and rows convert_typ, convert and power stay
+       unmet (design failure 5.1). The whole CI run on 8 cores, a clean clone
+       with these bounds, took 17 min 14 s.
    * - R8
      - The residue bound of 2 x 60 uV was understated above 0.375 V.
      - Minor

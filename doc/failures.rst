@@ -160,5 +160,43 @@ was made. Figures name the bench that showed them.
    switch of the summing network turned on, and later when the comparators
    ran their self-timed reset. Both close regenerative loops through nodes
    that had no capacitance in the schematic. Estimated wiring capacitance of
-   1 to 3 fF on those nodes (cw_* in gincr_boot and gincr_comp) removed both
-   stops.
+   1 to 3 fF was added on those nodes (cw_* in gincr_boot and gincr_comp),
+   and with it the converter at Gear and reltol 1e-4 ran past both points.
+
+4.5 Timestep too small at the decoupled reference nodes
+   Sample 17 of int1_offset, and the converter at 11.5 us, stopped with a
+   timestep too small and trouble with node vrefp, where the DAC switches
+   close on the bench decoupling. A 5 ns step limit did not help. An
+   absolute current tolerance of 10 pA (abstol=1e-11) instead of 1 pA lets
+   both run through, and it is now part of the simulator settings of every
+   bench.
+
+5. Simulation time
+==================
+
+5.1 The whole converter is too slow to simulate in CI
+   The transistor converter has 682 MOS devices, and each PSP evaluation
+   costs about 11 us, so every Newton iteration of the whole circuit takes
+   about 8 ms. The clock generator alone makes about 200 time points per
+   clock cycle, because each of its 16 edges passes through a chain of gates,
+   and the converter takes 5 to 9 iterations per time point. Gear at reltol
+   1e-4 ran 16 us of the converter in 747 s, 47 s per clock cycle, and the
+   converter with the isolated quantizer in 1119 s for 11.5 us, 97 s per
+   cycle, with other runs on the machine. One N=64 conversion therefore takes
+   one to two hours of a core and one N=256 conversion four to seven hours,
+   against the 8 and 20 minutes that the plan allowed. Trapezoidal steps,
+   reltol 1e-3, a larger charge tolerance and a 1 fF shunt on every node cut
+   the time per cycle by up to 3 times on the clock generator alone, but each
+   of them stopped the whole converter with a timestep too small somewhere
+   in the first 13 us, also with abstol=1e-11, so none is used. The conversion benches are bounded at
+   10 minutes in CI and their rows stay unmet. Fewer edges in the clock
+   generator and fewer devices in the DAC drivers and comparators are the
+   next steps.
+
+3.9 Second integrator slower at ff_hot after the reset change
+   With the reset of 4.2, int2_settle gives 350.75 ns and a 5.1% gain error
+   of the v2 update at ff_hot, against 203.75 ns and 0.95% before (tt and
+   ss_cold are 223 and 236 ns, make covering). The settling budget of the
+   plan is 350 ns to 1%. The cause has not been found yet, so this stays
+   open. No locked row reads this bench, and the effect of this gain error
+   on a conversion has not been simulated.

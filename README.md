@@ -22,7 +22,28 @@ gincr is a second-order incremental ADC for the ECG and EEG channel of a wearabl
 
 ## 1. Results
 
-The table below gives every row of the specification with its latest figure. Each figure names the run that made it. All transistor figures come from the schematic with estimated wire loads, since no block is drawn yet. RESULTS_TABLE
+The table below gives every row of the specification with its latest figure. Each figure names the run that made it. All transistor figures come from the schematic with estimated wire loads, since no block is drawn yet.
+
+| Row | Limit | Figure | Where | Run | Source |
+|---|---|---|---|---|---|
+| convert_typ, N = 256 error at +-0.3 V | at most 0.5 mV | not measured, the bench stops at its 10-minute bound | tt | CI | schematic |
+| convert, N = 64 error at +-0.3 V | at most 0.5 mV | not measured, as above | all | CI | schematic |
+| power at 1.2 V, 27 C | at most 300 uW | not measured, as above | tt | CI | schematic |
+| offset, 30 mismatch samples | at most 4 mV | 2.11 mV (worst sample) | tt | CI | schematic |
+| noise256 | at most 15 uV | 54.2 uV, unmet | tt (worst) | CI | schematic, estimate from .noise |
+| noise64 | at most 30 uV | 65.5 uV, unmet | tt (worst) | CI | schematic, estimate from .noise |
+| settle, 0.1% of a full DAC step | at most 350 ns | 282.5 ns | ff_hot (worst) | CI | schematic |
+| span, sampled-voltage error at 1.08 V, 0 C | at most 50 uV | 10.7 uV | tt (worst) | CI | schematic |
+| loop1, OTA1 phase margin | at least 60 deg | 63.6 deg | ff_hot (worst) | CI | schematic |
+| loop1_cm, OTA1 common-mode phase margin | at least 45 deg | 81.4 deg | ss_cold (worst) | CI | schematic |
+| loop2, OTA2 phase margin | at least 60 deg | 68.8 deg | ff_hot (worst) | CI | schematic |
+| loop2_cm, OTA2 common-mode phase margin | at least 45 deg | 117.8 deg | ff_hot (worst) | CI | schematic |
+| startup, bias after a supply ramp | at most 10 us | 3.85 us | ss_cold (worst) | CI | schematic |
+| sndr, inl, agree | | not built | | | model |
+| logic, logic_checked, logic_reset | | not built | | | logic bench |
+| flow_violations, setup_slack, hold_slack, logic_power | | not built | | | flow |
+
+"CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone (the run of 2026-12-20, 17 min 14 s on 8 cores). Block figures outside the locked rows, such as the quantizer thresholds, are printed by `make covering` and given in the design review.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. A row that is unmet, or not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -60,10 +81,10 @@ A code converts to volts as x = result Vref / (4 M), with M = (N-1)(N-2)/2, whic
 
 `signoff` (the project's sign-off command on the chip machine) is required, together with ngspice with d_cosim, Verilator and Icarus Verilog. Only its last line `SIGNOFF PASS` means signed off.
 
-Convert -0.3, 0 and +0.3 V at the typical corner and N = 256:
+Convert -0.3, 0 and +0.3 V at the typical corner and N = 256, three ngspice processes side by side. At the present simulation speed this takes four to seven hours, so the target runs a copy of the configuration with an 8-hour bound (`make convert64` does the same at N = 64 in one to two hours):
 
-    make seq && signoff sim signoff/gincr.toml convert256 --corner tt
+    make convert
 
-Run the tests and the whole sign-off, as CI does:
+Run the tests, the covering block benches and the whole sign-off, as CI does (about 17 minutes on 8 cores):
 
     make ci
