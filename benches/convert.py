@@ -113,8 +113,6 @@ def deck(n, x, header, netlist, root, vdd):
         f".include {header}",
         f".include {netlist}",
         "* xtrtol keeps ngspice from cutting trtol to 1 for the sequencer's A devices.",
-        "* The 5 ns step limit keeps the decoupled reference nodes converging when the",
-        "* DAC switches close on them.",
         ".options xtrtol=7",
         parent_text(root),
         "",
@@ -156,7 +154,7 @@ def deck(n, x, header, netlist, root, vdd):
         "save v(done) v(result_n256) " + " ".join(f"v({bit})" for bit in bits.split())
         + " i(vdd) v(vrefp) v(vrefn) v(xdut.int_rst) "
         + " ".join(f"v({node})" for node in PROBES.values()),
-        f"tran 5n {stop}u 0 5n uic",
+        f"tran 20n {stop}u 0 20n uic",
         f"meas tran t_done when v(done)={vdd / 2} rise=1",
         f"meas tran t_start when v(xdut.int_rst)={vdd / 2} fall=1",
         "let t_end = t_done + 0.4u",

@@ -35,9 +35,10 @@ xcin   vgn   v2n   cap_cmim w=12.9u l=12.9u mm_ok=1
 
 * Reset holds the virtual ground at vcmi and shorts the outputs together, so
 * Cint2 loses its differential charge and the CMFB alone sets the output
-* common mode. Pinning the outputs to vcmi as well forced the output stage's
-* current imbalance into the vcmi line (1.2 uA, vcmi up by 0.14 V), and
-* shorting Cint2 alone closes a positive common-mode loop through the input
+* common mode. Any path from the outputs to vcmi, directly or through a
+* shorted Cint2 and the pinned virtual ground, forces the output stage's
+* current imbalance into the vcmi line (1.2 uA, vcmi 0.14 V high). Shorting
+* Cint2 without pinning closes a positive common-mode loop through the input
 * pair.
 xrgp   vgp   int_rst vcmi vss  sg13_lv_nmos w=1u    l=0.13u ng=1
 xrgn   vgn   int_rst vcmi vss  sg13_lv_nmos w=1u    l=0.13u ng=1
