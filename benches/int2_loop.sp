@@ -15,9 +15,9 @@ int2_loop  loop gain of the second integrator amplifier in each phase
 * operating point of nodes that charge defines in the real circuit. They hold
 * the input common mode at vcmi, the differential output near zero and the
 * output common mode at vcmi, with corners below 1 kHz.
-.subckt int2cfg injp injn injc gpi gni fbp fbn cmf cmc ck1 ck2 rst rstb s1 vcmi vdd
+.subckt int2cfg injp injn injc gpi gni fbp fbn cmf cmc ck1 ck2 rst cka ckc s1 vcmi vdd
 iref   ib    0     2.5u
-xota   gni   gpi   v2p   v2n   cmf   cmc   ck1   ck2   ib    vcmi  vdd   0 gincr_ota2
+xota   gni   gpi   v2p   v2n   cmf   cmc   cka   ckc   ib    vcmi  vdd   0 gincr_ota2
 
 * feedback capacitors and reset switches as in the integrator
 xcip   fbp   v2p   cap_cmim w=12.9u l=12.9u
@@ -81,7 +81,8 @@ ccm    vcmi  0     10p
 vck1   ck1   0     {vdd}
 vck2   ck2   0     0
 vrst   rst   0     0
-vrstb  rstb  0     {vdd}
+vcka   cka   0     {vdd}
+vckc   ckc   0     0
 vs1    s1    0     {vdd}
 
 * ------------------------------------------------------------------------------
@@ -95,8 +96,8 @@ vz     z     0     0
 * ------------------------------------------------------------------------------
 * Differential and common-mode copies
 * ------------------------------------------------------------------------------
-xd dp dn z  gp gn fp fn cf cc ck1 ck2 rst rstb s1 vcmi vdd int2cfg
-xc z  z  dc1 hp hn ep en df dd ck1 ck2 rst rstb s1 vcmi vdd int2cfg
+xd dp dn z  gp gn fp fn cf cc ck1 ck2 rst cka ckc s1 vcmi vdd int2cfg
+xc z  z  dc1 hp hn ep en df dd ck1 ck2 rst cka ckc s1 vcmi vdd int2cfg
 
 * Phase margin at the last 0 dB crossing, interpolated between the two
 * frequency points around it. In reset the amplifier inputs are held at vcmi
@@ -113,7 +114,8 @@ set hi = "$&supply"
 alter vck1 dc = $hi
 alter vck2 dc = 0
 alter vrst dc = 0
-alter vrstb dc = $hi
+alter vcka dc = $hi
+alter vckc dc = 0
 alter vs1 dc = $hi
 ac dec 40 10 1g
 let t = -(v(fp)-v(fn))/(v(gp)-v(gn))
@@ -163,7 +165,8 @@ set dcgain = "$&gain_dc"
 alter vck1 dc = 0
 alter vck2 dc = $hi
 alter vrst dc = 0
-alter vrstb dc = $hi
+alter vcka dc = 0
+alter vckc dc = $hi
 alter vs1 dc = 0
 ac dec 40 10 1g
 let t = -(v(fp)-v(fn))/(v(gp)-v(gn))
@@ -210,7 +213,8 @@ set cmpeak2 = "$&peak"
 alter vck1 dc = $hi
 alter vck2 dc = 0
 alter vrst dc = $hi
-alter vrstb dc = 0
+alter vcka dc = $hi
+alter vckc dc = 0
 alter vs1 dc = $hi
 ac dec 40 10 1g
 let t = -(v(fp)-v(fn))/(v(gp)-v(gn))
@@ -260,7 +264,8 @@ set cmpeak3 = "$&peak"
 alter vck1 dc = $hi
 alter vck2 dc = 0
 alter vrst dc = $hi
-alter vrstb dc = 0
+alter vcka dc = 0
+alter vckc dc = $hi
 alter vs1 dc = 0
 ac dec 40 10 1g
 let t = -(v(fp)-v(fn))/(v(gp)-v(gn))
