@@ -36,7 +36,11 @@ that printed it. Figures come from the schematic with estimated wire loads.
        (``ota1_cm_mv``, ``ota2_cm_mv``) and the tail Vsd (``ota1_vsd_min_v``,
        ``ota2_vsd_min_v``) in phase 2 of the reset cycle and cycles 1 to 3,
        at every corner. That run stops at its 10-minute bound in CI before
-       cycle 1, so no figure exists yet and the covering run is open.
+       cycle 1, so the covering run is open. A run by hand of its +0.3 V deck
+       to 12 us at tt gave input common modes within +5.8 mV (OTA1) and
+       -6.5 mV (OTA2) of vcmi and tail Vsd of at least 0.42 V and 0.49 V in
+       those four phases. The same run at ss_cold stopped at 2 us (design
+       failure 4.6).
    * - R2
      - Settling budgeted at typical with no margin takes 426 ns at ss_cold
        against 350 ns.
@@ -105,11 +109,12 @@ that printed it. Figures come from the schematic with estimated wire loads.
        for the whole converter at tt before the quantizer's gate isolation
        (Gear, reltol 1e-4, 16 us in 747 s) and 97 s per cycle after it
        (11.5 us in 1119 s, with other runs on the machine), against the
-       3 to 5 s that the plan assumed. One convert64 process then needs one
+       3 to 5 s that the architecture assumed. One convert64 process then needs one
        to two hours and one convert256 process four to seven, so both benches
        are bounded at 10 minutes and rows convert_typ, convert and power stay
        unmet (design failure 5.1). The whole CI run on 8 cores, a clean clone
-       with these bounds, took 17 min 14 s.
+       with these bounds, took 17 min 14 s on an otherwise idle machine, and
+       27 min 19 s for the final commit with two other simulations running.
    * - R8
      - The residue bound of 2 x 60 uV was understated above 0.375 V.
      - Minor

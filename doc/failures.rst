@@ -171,6 +171,12 @@ was made. Figures name the bench that showed them.
    both run through, and it is now part of the simulator settings of every
    bench.
 
+4.6 Timestep too small at vrefp at ss_cold, still open
+   A run by hand of the +0.3 V conversion deck at ss_cold, with abstol=1e-11,
+   stopped at 2.0 us with a timestep too small and trouble with node vrefp,
+   while int_rst held every reference switch open. The cause has not been
+   found, so convert64 at ss_cold is expected to stop the same way.
+
 5. Simulation time
 ==================
 
@@ -184,7 +190,7 @@ was made. Figures name the bench that showed them.
    converter with the isolated quantizer in 1119 s for 11.5 us, 97 s per
    cycle, with other runs on the machine. One N=64 conversion therefore takes
    one to two hours of a core and one N=256 conversion four to seven hours,
-   against the 8 and 20 minutes that the plan allowed. Trapezoidal steps,
+   against the 8 and 20 minutes that the architecture allowed. Trapezoidal steps,
    reltol 1e-3, a larger charge tolerance and a 1 fF shunt on every node cut
    the time per cycle by up to 3 times on the clock generator alone, but each
    of them stopped the whole converter with a timestep too small somewhere
@@ -197,6 +203,6 @@ was made. Figures name the bench that showed them.
    With the reset of 4.2, int2_settle gives 350.75 ns and a 5.1% gain error
    of the v2 update at ff_hot, against 203.75 ns and 0.95% before (tt and
    ss_cold are 223 and 236 ns, make covering). The settling budget of the
-   plan is 350 ns to 1%. The cause has not been found yet, so this stays
+   architecture is 350 ns to 1%. The cause has not been found yet, so this stays
    open. No locked row reads this bench, and the effect of this gain error
    on a conversion has not been simulated.

@@ -43,7 +43,7 @@ The table below gives every row of the specification with its latest figure. Eac
 | logic, logic_checked, logic_reset | | not built | | | logic bench |
 | flow_violations, setup_slack, hold_slack, logic_power | | not built | | | flow |
 
-"CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone (the run of 2026-12-20, 17 min 14 s on 8 cores). Block figures outside the locked rows, such as the quantizer thresholds, are printed by `make covering` and given in the design review.
+"CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone (the run of 2026-12-20 on the final circuit, 27 min 19 s on 8 cores shared with two other simulations; 17 min 14 s on an otherwise idle machine one commit earlier). Block figures outside the locked rows, such as the quantizer thresholds, are printed by `make covering` and given in the design review.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. A row that is unmet, or not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -85,6 +85,6 @@ Convert -0.3, 0 and +0.3 V at the typical corner and N = 256, three ngspice proc
 
     make convert
 
-Run the tests, the covering block benches and the whole sign-off, as CI does (about 17 minutes on 8 cores):
+Run the tests, the covering block benches and the whole sign-off, as CI does (17 to 27 minutes on 8 cores):
 
     make ci
