@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all seq test covering signoff convert convert64 ci clean
+.PHONY: all seq test covering signoff speed crossed convert ci clean
 
 all: seq
 
@@ -46,19 +46,34 @@ signoff: seq
 ci: test covering signoff
 
 # ------------------------------------------------------------------------------
-# Whole conversions outside CI
+# Benchmarks and long runs outside CI
 # ------------------------------------------------------------------------------
-# The conversion benches are bounded at 10 minutes for CI. These targets run a
-# copy of the configuration with an 8-hour bound, written under build/.
-build/long/gincr.toml: signoff/gincr.toml
-	mkdir -p build/long
-	sed 's/^minutes = 10$$/minutes = 480/' $< > $@
+# A copy of the configuration under build/ carries the benches that CI never
+# runs: the simulation-speed benchmark of the whole converter.
+build/bench/gincr.toml: signoff/gincr.toml
+	mkdir -p build/bench
+	cp $< $@
+	printf '\n[[bench]]\nname    = "speed"\ncommand = "python3 benches/speed.py"\ncell    = [%s]\nminutes = 60\n' \
+	  "$$(sed -n 's/^cell *= *\[\(.*\)\]$$/\1/p' $< | head -n 1)" >> $@
 
-convert: seq build/long/gincr.toml
-	$(SIGNOFF) sim build/long/gincr.toml convert256 --corner tt
+speed: seq build/bench/gincr.toml
+	$(SIGNOFF) sim build/bench/gincr.toml speed --corner tt
 
-convert64: seq build/long/gincr.toml
-	$(SIGNOFF) sim build/long/gincr.toml convert64 --corner tt
+# Each block's shortest benches at the crossed corners, results in build/crossed.log
+CROSSED         := bias_start clkgen comp quant int1_loop int1_settle int2_loop int2_settle
+CROSSED_CORNERS := ss_0c_1v32,ss_70c_1v08,ff_70c_1v08,ff_0c_1v32,ss_cold_bcs,ff_hot_wcs
+
+build/crossed/gincr.toml: signoff/gincr.toml benches/crossed_corners.toml
+	mkdir -p build/crossed
+	cat $^ > $@
+
+crossed: seq build/crossed/gincr.toml
+	@rm -f build/crossed.log; status=0; for bench in $(CROSSED); do \
+	  $(SIGNOFF) sim build/crossed/gincr.toml $$bench --corner $(CROSSED_CORNERS) >> build/crossed.log 2>&1 || status=1; \
+	done; cat build/crossed.log; exit $$status
+
+convert: seq
+	$(SIGNOFF) sim signoff/gincr.toml convert256 --corner tt
 
 clean:
 	rm -rf build

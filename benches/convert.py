@@ -103,12 +103,15 @@ def stop_us(n):
     return RESET_US + (n + 3) * PERIOD_US + TAIL_US
 
 
-def deck(n, x, header, netlist, root, vdd):
-    """One conversion at input x, reading its figures with measures."""
+def bit_names():
+    return [f"r{bit}" for bit in range(RESULT_BITS - 1, -1, -1)]
+
+
+def circuit(n, x, header, netlist, root):
+    """Title, models, converter and bench sources for one conversion at input x."""
     mode = 1 if n == 256 else 0
-    stop = stop_us(n)
-    bits = " ".join(f"r{bit}" for bit in range(RESULT_BITS - 1, -1, -1))
-    lines = [
+    bits = " ".join(bit_names())
+    return [
         f"gincr conversion N={n} x={x}",
         f".include {header}",
         f".include {netlist}",
@@ -150,6 +153,14 @@ def deck(n, x, header, netlist, root, vdd):
         "",
         f"xdut vinp vinn vrefp vrefn vrefp_q vrefn_q clk rst_n mode done result_n256 {bits} vdd 0 gincr",
         "",
+    ]
+
+
+def deck(n, x, header, netlist, root, vdd):
+    """One conversion at input x, reading its figures with measures."""
+    stop = stop_us(n)
+    bits = " ".join(bit_names())
+    lines = circuit(n, x, header, netlist, root) + [
         ".control",
         "save v(done) v(result_n256) " + " ".join(f"v({bit})" for bit in bits.split())
         + " i(vdd) v(vrefp) v(vrefn) v(xdut.int_rst) "

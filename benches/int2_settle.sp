@@ -16,12 +16,14 @@ iref   ib    0     2.5u
 * ------------------------------------------------------------------------------
 * Phases, 1 ns edges through 100 ohm
 * ------------------------------------------------------------------------------
-* The reset covers cycle 0, so the first transfer is in cycle 1.
+* The reset covers cycles 0 to 4, so the first transfer is in cycle 5. The
+* common-mode loop starts from the operating point far from its settled level,
+* and in the converter it has refreshed through the reset cycles from power-up.
 vp1    p1x   0     pulse(0 {vdd} 4.5n 1n 1n 494n 1000n)
-vp2    p2x   0     pulse(0 {vdd} 1559.5n 1n 1n 439n 1000n)
+vp2    p2x   0     pulse(0 {vdd} 5559.5n 1n 1n 439n 1000n)
 vp1s   p1sx  0     pulse(0 {vdd} 4.5n 1n 1n 539n 1000n)
 vp2s   p2sx  0     pulse(0 {vdd} 559.5n 1n 1n 439n 1000n)
-vrst   rstx  0     pwl(0 {vdd} 1529.5n {vdd} 1530.5n 0)
+vrst   rstx  0     pwl(0 {vdd} 5529.5n {vdd} 5530.5n 0)
 rp1    p1x   p1    100
 rp2    p2x   p2    100
 rp1s   p1sx  p1s   100
@@ -33,8 +35,8 @@ rrst   rstx  rst   100
 * ------------------------------------------------------------------------------
 * v1 steps by 0.15 V differential between cycles while p1 is low, and int1's
 * output is modelled by 1 kohm and its 4 pF integrating capacitor.
-vv1p   v1px  0     pwl(0 0.375 1700n 0.375 1701n 0.225 2700n 0.225 2701n 0.375)
-vv1n   v1nx  0     pwl(0 0.225 1700n 0.225 1701n 0.375 2700n 0.375 2701n 0.225)
+vv1p   v1px  0     pwl(0 0.375 5700n 0.375 5701n 0.225 6700n 0.225 6701n 0.375)
+vv1n   v1nx  0     pwl(0 0.225 5700n 0.225 5701n 0.375 6700n 0.375 6701n 0.225)
 rv1p   v1px  v1p   1k
 rv1n   v1nx  v1n   1k
 cv1p   v1p   0     4p
@@ -43,7 +45,7 @@ cv1n   v1n   0     4p
 * ------------------------------------------------------------------------------
 * Device under test and its summing-network load
 * ------------------------------------------------------------------------------
-xdut   v1p   v1n   p1    p2    p2    rst   v2p   v2n   vcmi  ib    vdd   0 gincr_int2
+xdut   v1p   v1n   p1    p2    p2s   rst   v2p   v2n   vcmi  ib    vdd   0 gincr_int2
 
 * v2 drives 400 fF of summing capacitor per side in p1s, reset to vcmi in p2s.
 * The summing node side is taken as ground, which is the heavier case.
@@ -57,15 +59,15 @@ xcln   ln    0     cap_cmim w=16.3u l=16.3u
 .control
 set num_threads=1
 save v(v2p) v(v2n) v(v1p) v(v1n) v(xdut.vgp) v(xdut.vgn)
-tran 0.2n 3000n 0 0.5n
+tran 0.2n 7000n 0 0.5n
 let v2d = v(v2p) - v(v2n)
 let v1d = v(v1p) - v(v1n)
 
 * First transfer (0 to +0.15 V) and second (+0.15 V back to 0). Settling is
 * the last time the output is more than 1% of its step from its value at the
 * end of p2, counted from the p2 edge.
-let start = 1560n
-let stop = 1995n
+let start = 5560n
+let stop = 5995n
 let index = vector(length(time))
 let kbefore = vecmax((time le start - 5n)*index)
 let kfinal = vecmax((time le stop)*index)
@@ -82,8 +84,8 @@ let settle = vecmax(late*time) - start
 set settle1 = "$&settle"
 let gain1 = (final - before)/sampled
 
-let start = 2560n
-let stop = 2995n
+let start = 6560n
+let stop = 6995n
 let index = vector(length(time))
 let kbefore = vecmax((time le start - 5n)*index)
 let kfinal = vecmax((time le stop)*index)
