@@ -44,7 +44,7 @@ meas tran t_p1df when v(p1d)=$half    fall=1 from=1000n
 meas tran t_p1sr when v(p1s)=$half    rise=1 from=1000n
 meas tran t_p1sf when v(p1s)=$half    fall=1 from=1000n
 meas tran t_str  when v(strobe)=$half rise=1 from=1000n
-meas tran t_stf  when v(strobe)=$half fall=1 from=1100n
+meas tran t_stf  when v(strobe)=$half fall=1 from=1000n
 meas tran t_ckr  when v(clkd)=$half   rise=1 from=1000n
 meas tran t_ckf  when v(clkd)=$half   fall=1 from=1100n
 meas tran t_p2r  when v(p2)=$half     rise=1 from=1000n
@@ -54,6 +54,7 @@ meas tran t_p2df when v(p2d)=$half    fall=1 from=1100n
 meas tran t_p2sr when v(p2s)=$half    rise=1 from=1000n
 meas tran t_p2sf when v(p2s)=$half    fall=1 from=1100n
 meas tran t_p1r2 when v(p1)=$half     rise=1 from=1900n
+meas tran t_p1dr2 when v(p1d)=$half   rise=1 from=1900n
 meas tran t_p1sr2 when v(p1s)=$half   rise=1 from=1900n
 
 * cycle 2 has int_rst high: p2 and p2d must stay low, p2s must still pulse
@@ -83,20 +84,27 @@ let p2d_fall_ns    = (t_p2df - t0)*ns
 let p2s_rise_ns    = (t_p2sr - t0)*ns
 let p2s_fall_ns    = (t_p2sf - t0)*ns
 
-* non-overlap: last p1-side fall to first p2-side rise, and back
-let p1_last_fall  = (t_p1f gt t_p1df)*t_p1f + (t_p1f le t_p1df)*t_p1df
-let p2_first_rise = (t_p2r lt t_p2dr)*t_p2r + (t_p2r ge t_p2dr)*t_p2dr
-let gap12_ns      = (p2_first_rise - p1_last_fall)*ns
-let p2_last_fall  = (t_p2f gt t_p2df)*t_p2f + (t_p2f le t_p2df)*t_p2df
-let p2_last_fall  = (p2_last_fall gt t_p2sf)*p2_last_fall + (p2_last_fall le t_p2sf)*t_p2sf
-let gap21_ns      = (t_p1r2 - p2_last_fall)*ns
-let gap_p2s_p1s_ns = (t_p1sr2 - t_p2sf)*ns
+* non-overlap: last fall of one side to first rise of the other
+let p1_last_fall   = (t_p1f gt t_p1df)*t_p1f + (t_p1f le t_p1df)*t_p1df
+let p1_last_fall   = (p1_last_fall gt t_p1sf)*p1_last_fall + (p1_last_fall le t_p1sf)*t_p1sf
+let p2_first_rise  = (t_p2r lt t_p2dr)*t_p2r + (t_p2r ge t_p2dr)*t_p2dr
+let p2_first_rise  = (p2_first_rise lt t_p2sr)*p2_first_rise + (p2_first_rise ge t_p2sr)*t_p2sr
+let gap12_ns       = (p2_first_rise - p1_last_fall)*ns
+let p2_last_fall   = (t_p2f gt t_p2df)*t_p2f + (t_p2f le t_p2df)*t_p2df
+let p2_last_fall   = (p2_last_fall gt t_p2sf)*p2_last_fall + (p2_last_fall le t_p2sf)*t_p2sf
+let p1_first_rise  = (t_p1r2 lt t_p1dr2)*t_p1r2 + (t_p1r2 ge t_p1dr2)*t_p1dr2
+let p1_first_rise  = (p1_first_rise lt t_p1sr2)*p1_first_rise + (p1_first_rise ge t_p1sr2)*t_p1sr2
+let gap21_ns       = (p1_first_rise - p2_last_fall)*ns
 
 * ordering margins
-let strobe_after_p1_ns = (t_str - t_p1f)*ns
-let p1s_after_strobe_ns = (t_p1sf - t_str)*ns
-let clkd_after_strobe_ns = (t_ckr - t_str)*ns
-let p2_after_clkd_ns   = (t_p2r - t_ckr)*ns
+let p1_fall_last               = (t_p1f gt t_p1df)*t_p1f + (t_p1f le t_p1df)*t_p1df
+let p2_rise_first              = (t_p2r lt t_p2sr)*t_p2r + (t_p2r ge t_p2sr)*t_p2sr
+let strobe_after_p1_ns         = (t_str - p1_fall_last)*ns
+let clkd_after_strobe_ns       = (t_ckr - t_str)*ns
+let strobe_fall_after_clkd_ns  = (t_stf - t_ckr)*ns
+let p1s_after_strobe_fall_ns   = (t_p1sf - t_stf)*ns
+let p2_after_p1s_ns            = (p2_rise_first - t_p1sf)*ns
+let strobe_high_ns             = (t_stf - t_str)*ns
 
 let power_uw = -i_avg*vsup*1e6
 
@@ -118,11 +126,12 @@ echo "p2s_rise_ns = $&p2s_rise_ns"
 echo "p2s_fall_ns = $&p2s_fall_ns"
 echo "gap12_ns = $&gap12_ns"
 echo "gap21_ns = $&gap21_ns"
-echo "gap_p2s_p1s_ns = $&gap_p2s_p1s_ns"
 echo "strobe_after_p1_ns = $&strobe_after_p1_ns"
-echo "p1s_after_strobe_ns = $&p1s_after_strobe_ns"
 echo "clkd_after_strobe_ns = $&clkd_after_strobe_ns"
-echo "p2_after_clkd_ns = $&p2_after_clkd_ns"
+echo "strobe_fall_after_clkd_ns = $&strobe_fall_after_clkd_ns"
+echo "p1s_after_strobe_fall_ns = $&p1s_after_strobe_fall_ns"
+echo "p2_after_p1s_ns = $&p2_after_p1s_ns"
+echo "strobe_high_ns = $&strobe_high_ns"
 echo "p2_gated_max_v = $&p2_gated_max"
 echo "p2d_gated_max_v = $&p2d_gated_max"
 echo "p2s_gated_max_v = $&p2s_gated_max"

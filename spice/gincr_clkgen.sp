@@ -5,108 +5,96 @@
 * ------------------------------------------------------------------------------
 * Gates
 * ------------------------------------------------------------------------------
-.subckt gincr_clkgen_inv a y vdd vss wn=0.3u wp=0.6u
+.subckt gincr_clkgen_inv a y vdd vss wn=0.5u wp=1u
 xmp  y  a  vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xmn  y  a  vss vss sg13_lv_nmos w={wn} l=0.13u
-cw_y   y   vss 1f
 .ends gincr_clkgen_inv
 
-.subckt gincr_clkgen_nand2 a b y vdd vss
-xmpa y  a  vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmpb y  b  vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmna y  a  n1  vss sg13_lv_nmos w=0.6u l=0.13u
-xmnb n1 b  vss vss sg13_lv_nmos w=0.6u l=0.13u
-cw_y   y   vss 1f
-cw_n1  n1  vss 1f
+.subckt gincr_clkgen_nand2 a b y vdd vss wn=1u wp=1u
+xmpa y  a  vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xmpb y  b  vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xmna y  a  n1  vss sg13_lv_nmos w={wn} l=0.13u
+xmnb n1 b  vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends gincr_clkgen_nand2
 
-.subckt gincr_clkgen_nor2 a b y vdd vss
-xmpa p1 a  vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xmpb y  b  p1  vdd sg13_lv_pmos w=1.2u l=0.13u
-xmna y  a  vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmnb y  b  vss vss sg13_lv_nmos w=0.3u l=0.13u
-cw_y   y   vss 1f
-cw_p1  p1  vss 1f
+.subckt gincr_clkgen_nor2 a b y vdd vss wn=0.5u wp=2u
+xmpa n1 a  vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xmpb y  b  n1  vdd sg13_lv_pmos w={wp} l=0.13u
+xmna y  a  vss vss sg13_lv_nmos w={wn} l=0.13u
+xmnb y  b  vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends gincr_clkgen_nor2
-
-* Rising edge delayed by the R C discharge of node x, falling edge passed at
-* gate speed. The pull-up restores x directly, so each stage resets within a
-* few ns when its input falls.
-.subckt gincr_clkgen_dly a y vdd vss rl=50u cw=10u
-xmp  x  a  vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xmn  m  a  vss vss sg13_lv_nmos w=0.6u l=0.13u
-xr   x  m  vss rppd w=0.5u l={rl}
-xc   x  vss cap_cmim w={cw} l={cw}
-xmpo y  x  vdd vdd sg13_lv_pmos w=0.3u l=0.5u     ; long L limits crowbar current on the slow edge
-xmno y  x  vss vss sg13_lv_nmos w=0.3u l=0.5u
-cw_y   y   vss 1f
-cw_m   m   vss 1f
-.ends gincr_clkgen_dly
-
-* Output driver, two stages
-.subckt gincr_clkgen_drv a y vdd vss wn=1u wp=2u
-xi1  a  an vdd vss gincr_clkgen_inv wn=0.3u wp=0.6u
-xi2  an y  vdd vss gincr_clkgen_inv wn={wn} wp={wp}
-cw_an  an  vss 1f
-.ends gincr_clkgen_drv
 
 * ------------------------------------------------------------------------------
 * Phase generator
 * ------------------------------------------------------------------------------
+* Every delay is one R C node read by one inverter. A small capacitor from a
+* later node of the same polarity kicks the R C node once the inverter trips,
+* so the slow ramp is squared up in that one stage and no gate after it sees
+* a slow edge. Delays that only one edge needs are reset by a device that
+* switches with the clock edge it belongs to, so no phase edge stands alone.
 .subckt gincr_clkgen clk int_rst p1 p1d p1s strobe clkd p2 p2d p2s vdd vss
 
 * clock input
-xic   clk   ck_n   vdd vss gincr_clkgen_inv
-xick  ck_n  ck     vdd vss gincr_clkgen_inv
+xckn   clk    ck_n   vdd vss gincr_clkgen_inv wn=1u wp=2u
 
-* p1 rises once p2 and p2d are low, falls with clk
-xp1g  ck_n  p2any  p1l   vdd vss gincr_clkgen_nor2
-xp1w  p1l   p1r    vdd vss gincr_clkgen_dly rl=90u cw=6u       ; p1 rises 4 to 8 ns after p2d falls
-xp1o  p1r   p1     vdd vss gincr_clkgen_drv wn=1.5u wp=3u      ; 1.5 pF load
+* p1d fall, 3 ns after clk falls, reset as clk rises
+xr3    clk    n3     vss rppd w=0.5u l=62u
+xc3    n3     vss    cap_cmim w=8u l=8u
+xcf3   p1d    n3     cap_cmim w=3u l=3u
+xs3    n3     ck_n   vdd vdd sg13_lv_pmos w=1u l=0.13u
+xx3    n3     x3b    vdd vss gincr_clkgen_inv wn=0.5u wp=1u
 
-* p1d follows p1 and falls about 3 ns after it
-xp1x  p1    p1x    vdd vss gincr_clkgen_inv
-xp1y  p1x   p1del  vdd vss gincr_clkgen_dly rl=30u cw=6u
-xp1di p1del p1dl   vdd vss gincr_clkgen_inv
-xp1do p1dl  p1d    vdd vss gincr_clkgen_drv wn=1u wp=2u
+* p1 side rise, 7 ns after clk rises, reset with the p1d fall
+xr6    clk    n6     vss rppd w=0.5u l=112u
+xc6    n6     vss    cap_cmim w=8u l=8u
+xcf6   p1     n6     cap_cmim w=3u l=3u
+xs6    n6     x3b    vss vss sg13_lv_nmos w=1u l=0.13u
+xx6    n6     x6b    vdd vss gincr_clkgen_inv wn=1u wp=2u
 
-* falling-edge chain
-* Each stage starts from the output of the one before, so the order of strobe,
-* clkd, p1s and p2 holds at every corner and only the gaps scale with R C.
-xr0   ck    p1     root vdd vss gincr_clkgen_nor2
-xd1   root  st     vdd vss gincr_clkgen_dly rl=30u  cw=10u      ; strobe 5 ns after p1 falls
-xd2   st    kd     vdd vss gincr_clkgen_dly rl=159u cw=14u      ; clkd 25 ns after strobe, comparators settled
-xd3   kd    ps     vdd vss gincr_clkgen_dly rl=84u  cw=14u      ; p1s falls 15 ns after clkd
-xd4   ps    tr     vdd vss gincr_clkgen_dly rl=115u cw=14u      ; p2 33 ns after clkd, sel and DAC drivers settled
+* clkd, both edges 26 ns after x3b
+xr30   x3b    n30    vss rppd w=0.5u l=275u
+xc30   n30    vss    cap_cmim w=11.5u l=11.5u
+xcf30  clkd   n30    cap_cmim w=4.5u l=4.5u
+xk30   n30    kd_n   vdd vss gincr_clkgen_inv wn=0.5u wp=1u
+xkd    kd_n   clkd   vdd vss gincr_clkgen_inv wn=1u wp=2u
 
-* strobe and clkd
-xsto  st    strobe vdd vss gincr_clkgen_drv wn=0.6u wp=1.2u
-xcko  kd    clkd   vdd vss gincr_clkgen_drv wn=0.3u wp=0.6u
+* p1s fall and p2 rise, timed from p1d falling, reset as the p1 side rises
+xr45   p1d    n45    vss rppd w=0.5u l=440u
+xc45   n45    vss    cap_cmim w=11.5u l=11.5u
+xcf45  p1s    n45    cap_cmim w=4.5u l=4.5u
+xs45   n45    x6b    vdd vdd sg13_lv_pmos w=1u l=0.13u
+xa45   n45    a45    vdd vss gincr_clkgen_inv wn=0.5u wp=1u
 
-* p1s falls on ps, rises on clk once p2s is low
-xp1sa ps    ck_n   ps_n  vdd vss gincr_clkgen_nand2
-xp1sb ps_n  psg    vdd vss gincr_clkgen_inv
-xp1sg psg   p2s    p1sl  vdd vss gincr_clkgen_nor2
-xp1sw p1sl  p1sr   vdd vss gincr_clkgen_dly rl=90u cw=6u       ; p1s rises 4 to 7 ns after p2s falls
-xp1so p1sr  p1s    vdd vss gincr_clkgen_drv wn=0.6u wp=1.2u
+xr60   p1d    n60    vss rppd w=0.5u l=595u
+xc60   n60    vss    cap_cmim w=11.5u l=11.5u
+xcf60  p2s_n  n60    cap_cmim w=4.5u l=4.5u
+xs60   n60    x6b    vdd vdd sg13_lv_pmos w=1u l=0.13u
+xa60   n60    a60    vdd vss gincr_clkgen_inv wn=0.5u wp=1u
 
-* p2s, ungated, falls straight from clk
-xp2sg tr    ck_n   p2s_n vdd vss gincr_clkgen_nand2
-xp2si p2s_n p2sl   vdd vss gincr_clkgen_inv
-xp2so p2sl  p2s    vdd vss gincr_clkgen_drv wn=0.6u wp=1.2u
+* p1 side
+xp1    ck_n   x6b    p1     vdd vss gincr_clkgen_nor2 wn=1.5u wp=6u
+xp1d   x3b    x6b    p1d    vdd vss gincr_clkgen_nor2 wn=1u   wp=4u
+xp1s   a45    x6b    p1s    vdd vss gincr_clkgen_nand2 wn=1u  wp=1u
 
-* p2 and p2d, gated off by int_rst
-xrsti int_rst run   vdd vss gincr_clkgen_inv
-xp2g  p2sl  run    p2_n  vdd vss gincr_clkgen_nand2
-xp2i  p2_n  p2l    vdd vss gincr_clkgen_inv
-xp2o  p2l   p2     vdd vss gincr_clkgen_drv wn=1.5u wp=3u      ; 1.5 pF load
-xp2x  p2    p2x    vdd vss gincr_clkgen_inv
-xp2y  p2x   p2del  vdd vss gincr_clkgen_dly rl=30u cw=6u
-xp2di p2del p2dl   vdd vss gincr_clkgen_inv
-xp2do p2dl  p2d    vdd vss gincr_clkgen_drv wn=1u wp=2u
+* strobe, from p1d falling to clkd rising
+xst    p1d    clkd   strobe vdd vss gincr_clkgen_nor2 wn=0.5u wp=2u
 
-* p1 waits for the later of p2s and p2d
-xany  p2s   p2d    p2any_n vdd vss gincr_clkgen_nor2
-xanyi p2any_n p2any vdd vss gincr_clkgen_inv
+* p2 side, p2 and p2d gated off by int_rst
+xp2sn  ck_n   a60    p2s_n  vdd vss gincr_clkgen_nand2 wn=1.5u wp=2u
+xp2s   p2s_n  p2s    vdd vss gincr_clkgen_inv wn=0.5u wp=1u
+xp2    p2s_n  int_rst p2    vdd vss gincr_clkgen_nor2 wn=1.5u wp=6u
 
+xr2d   p2     n2d    vss rppd w=0.5u l=18u
+xc2d   n2d    vss    cap_cmim w=8u l=8u
+xcf2d  p2d    n2d    cap_cmim w=3u l=3u
+xd2d   n2d    p2d_n  vdd vss gincr_clkgen_inv wn=0.5u wp=1u
+xp2d   p2d_n  p2d    vdd vss gincr_clkgen_inv wn=1u wp=2u
+
+* estimated wire loads
+cw_ckn   ck_n   vss 2f
+cw_x3b   x3b    vss 2f
+cw_x6b   x6b    vss 3f
+cw_a45   a45    vss 1f
+cw_a60   a60    vss 1f
+cw_p2sn  p2s_n  vss 2f
 .ends gincr_clkgen
