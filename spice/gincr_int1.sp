@@ -48,7 +48,7 @@ xrpp0   lp0  hp0  vrefp vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xrnp0   lp0  lo0  vrefn vss sg13_lv_nmos w=1u   l=0.13u ng=1
 xrpn0   ln0  hn0  vrefp vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xrnn0   ln0  hi0  vrefn vss sg13_lv_nmos w=1u   l=0.13u ng=1
-xdrv0   sel0 p2d  hp0 hi0 hn0 lo0 vdd vss gincr_int1_drv
+xdrv0   sel0 p2d  p2d_n hp0 hi0 hn0 lo0 vdd vss gincr_int1_drv_complement
 
 * element 1
 xcup1   rpp  lp1  cap_cmim w=12.91u l=12.91u mm_ok=1       ; 250 fF unit
@@ -59,7 +59,7 @@ xrpp1   lp1  hp1  vrefp vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xrnp1   lp1  lo1  vrefn vss sg13_lv_nmos w=1u   l=0.13u ng=1
 xrpn1   ln1  hn1  vrefp vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xrnn1   ln1  hi1  vrefn vss sg13_lv_nmos w=1u   l=0.13u ng=1
-xdrv1   sel1 p2d  hp1 hi1 hn1 lo1 vdd vss gincr_int1_drv
+xdrv1   sel1 p2d  p2d_n hp1 hi1 hn1 lo1 vdd vss gincr_int1_drv
 
 * element 2
 xcup2   rpp  lp2  cap_cmim w=12.91u l=12.91u mm_ok=1       ; 250 fF unit
@@ -70,7 +70,7 @@ xrpp2   lp2  hp2  vrefp vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xrnp2   lp2  lo2  vrefn vss sg13_lv_nmos w=1u   l=0.13u ng=1
 xrpn2   ln2  hn2  vrefp vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xrnn2   ln2  hi2  vrefn vss sg13_lv_nmos w=1u   l=0.13u ng=1
-xdrv2   sel2 p2d  hp2 hi2 hn2 lo2 vdd vss gincr_int1_drv
+xdrv2   sel2 p2d  p2d_n hp2 hi2 hn2 lo2 vdd vss gincr_int1_drv
 
 * element 3
 xcup3   rpp  lp3  cap_cmim w=12.91u l=12.91u mm_ok=1       ; 250 fF unit
@@ -81,7 +81,7 @@ xrpp3   lp3  hp3  vrefp vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xrnp3   lp3  lo3  vrefn vss sg13_lv_nmos w=1u   l=0.13u ng=1
 xrpn3   ln3  hn3  vrefp vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xrnn3   ln3  hi3  vrefn vss sg13_lv_nmos w=1u   l=0.13u ng=1
-xdrv3   sel3 p2d  hp3 hi3 hn3 lo3 vdd vss gincr_int1_drv
+xdrv3   sel3 p2d  p2d_n hp3 hi3 hn3 lo3 vdd vss gincr_int1_drv
 
 * element 4
 xcup4   rpp  lp4  cap_cmim w=12.91u l=12.91u mm_ok=1       ; 250 fF unit
@@ -92,7 +92,7 @@ xrpp4   lp4  hp4  vrefp vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xrnp4   lp4  lo4  vrefn vss sg13_lv_nmos w=1u   l=0.13u ng=1
 xrpn4   ln4  hn4  vrefp vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xrnn4   ln4  hi4  vrefn vss sg13_lv_nmos w=1u   l=0.13u ng=1
-xdrv4   sel4 p2d  hp4 hi4 hn4 lo4 vdd vss gincr_int1_drv
+xdrv4   sel4 p2d  p2d_n hp4 hi4 hn4 lo4 vdd vss gincr_int1_drv
 
 * element 5
 xcup5   rpp  lp5  cap_cmim w=12.91u l=12.91u mm_ok=1       ; 250 fF unit
@@ -103,7 +103,7 @@ xrpp5   lp5  hp5  vrefp vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xrnp5   lp5  lo5  vrefn vss sg13_lv_nmos w=1u   l=0.13u ng=1
 xrpn5   ln5  hn5  vrefp vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xrnn5   ln5  hi5  vrefn vss sg13_lv_nmos w=1u   l=0.13u ng=1
-xdrv5   sel5 p2d  hp5 hi5 hn5 lo5 vdd vss gincr_int1_drv
+xdrv5   sel5 p2d  p2d_n hp5 hi5 hn5 lo5 vdd vss gincr_int1_drv
 
 * element 6
 xcup6   rpp  lp6  cap_cmim w=12.91u l=12.91u mm_ok=1       ; 250 fF unit
@@ -114,7 +114,7 @@ xrpp6   lp6  hp6  vrefp vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xrnp6   lp6  lo6  vrefn vss sg13_lv_nmos w=1u   l=0.13u ng=1
 xrpn6   ln6  hn6  vrefp vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xrnn6   ln6  hi6  vrefn vss sg13_lv_nmos w=1u   l=0.13u ng=1
-xdrv6   sel6 p2d  hp6 hi6 hn6 lo6 vdd vss gincr_int1_drv
+xdrv6   sel6 p2d  p2d_n hp6 hi6 hn6 lo6 vdd vss gincr_int1_drv
 
 * element 7
 xcup7   rpp  lp7  cap_cmim w=12.91u l=12.91u mm_ok=1       ; 250 fF unit
@@ -125,7 +125,7 @@ xrpp7   lp7  hp7  vrefp vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xrnp7   lp7  lo7  vrefn vss sg13_lv_nmos w=1u   l=0.13u ng=1
 xrpn7   ln7  hn7  vrefp vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xrnn7   ln7  hi7  vrefn vss sg13_lv_nmos w=1u   l=0.13u ng=1
-xdrv7   sel7 p2d  hp7 hi7 hn7 lo7 vdd vss gincr_int1_drv
+xdrv7   sel7 p2d  p2d_n hp7 hi7 hn7 lo7 vdd vss gincr_int1_drv
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -161,10 +161,8 @@ cw_ln7  ln7  vss 3f
 * Reference switch driver of one element
 * ------------------------------------------------------------------------------
 * hp low: p plate to vrefp. hi high: n plate to vrefn (sel and p2d).
-* hn low: n plate to vrefp. lo high: p plate to vrefn (not sel and p2d).
-.subckt gincr_int1_drv sel p2d hp hi hn lo vdd vss
-xselp   selb sel  vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xseln   selb sel  vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* lo high: p plate to vrefn. hn low: n plate to vrefp (not sel and p2d).
+.subckt gincr_int1_drv sel p2d p2d_n hp hi hn lo vdd vss
 
 * nand of sel and p2d
 xap1    hp   sel  vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -174,11 +172,19 @@ xan2    xa   p2d  vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xaip    hi   hp   vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xain    hi   hp   vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* nand of not sel and p2d
-xbp1    hn   selb vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xbp2    hn   p2d  vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xbn1    hn   selb xb   vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xbn2    xb   p2d  vss  vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-xbip    lo   hn   vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xbin    lo   hn   vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* nor of sel and the complement of p2d
+xbp1    xb   sel  vdd  vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xbp2    lo   p2d_n xb  vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xbn1    lo   sel  vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xbn2    lo   p2d_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xbip    hn   lo   vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xbin    hn   lo   vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends gincr_int1_drv
+
+* Element 0 also drives the complement of p2d for all eight, which saves each
+* element the inverter of sel.
+.subckt gincr_int1_drv_complement sel p2d p2d_n hp hi hn lo vdd vss
+xcp     p2d_n p2d vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xcn     p2d_n p2d vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+xdrv    sel  p2d  p2d_n hp hi hn lo vdd vss gincr_int1_drv
+.ends gincr_int1_drv_complement
