@@ -35,6 +35,18 @@ was made. Figures name the bench that showed them.
    (clkgen at tt). clk now ends p2 and p2s directly, and p1 and p1s rise
    through a 4 to 8 ns delay cell.
 
+1.6 p1d fell with p1 in the lean clock generator
+   The delay that starts the p1 side was first reset on the clk fall, and
+   since p1d is gated by it, p1d fell 1.1 ns after p1 instead of 3 ns
+   (clkgen at tt). The delay is now reset by x3b, so p1d falls with its own
+   3 ns delay and strobe rises from p1d.
+
+1.7 Phase-2 to phase-1 gap of 1.3 ns in the lean clock generator
+   The p2d delay cell took 3.6 ns, so p2d fell only 1.3 ns before the p1
+   side rose (clkgen at tt). Its resistor was shortened to about 3 ns of
+   delay and the p1 side now rises 9 ns after clk, which gives 3.2, 3.8 and
+   2.5 ns at tt, ss_cold and ff_hot.
+
 2. First integrator
 ===================
 
