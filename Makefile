@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all seq test covering signoff speed crossed convert ci clean
+.PHONY: all seq test covering signoff speed crossed convert ci clean layout layout-png
 
 all: seq
 
@@ -36,9 +36,24 @@ covering: seq
 	done
 
 # ------------------------------------------------------------------------------
+# Layout of the first integrator (Magic with the kit's generators)
+# ------------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/gincr_int1.gds
+
+build/layout/gincr_int1.gds: $(wildcard layout/*.tcl)
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gincr_int1.tcl > magic.log 2>&1
+	test -s $@
+
+layout-png: build/layout/gincr_int1.gds
+	$(PYTHON_EXE) doc/layout_png.py $< doc/gincr_int1_layout.png
+
+# ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
-signoff: seq
+signoff: seq layout
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; echo "--- signoff/pending"; cat signoff/pending; exit $$status

@@ -1,0 +1,55 @@
+# ------------------------------------------------------------------------------
+# draw.tcl  Drawing procedures for the gincr layout
+# ------------------------------------------------------------------------------
+
+# Coordinates in um, snapped to the 5 nm grid
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+               [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Square contact of a via type, centred on a point
+proc via {type x y size} {
+    set half [expr {$size / 2.0}]
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc label_at {net layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $net c $layer
+}
+
+# Kit generator cells, one per parameter set
+proc device {type args} {
+    global devices
+    set key [list $type {*}$args]
+    if {![info exists devices($key)]} {
+        set devices($key) [magic::gencell_makecell sg13g2::$type {*}$args]
+    }
+    return $devices($key)
+}
+
+proc place {cell name x y {orient 0}} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    if {$orient == 0} {
+        getcell $cell child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [um $x] [um $y]
+    }
+    identify $name
+}
