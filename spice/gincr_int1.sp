@@ -14,8 +14,39 @@ xota    vgn  vgp  v1p  v1n  cmfb cmfb p1 vcmi ibias vdd vss gincr_ota1
 * ------------------------------------------------------------------------------
 * Integrating capacitors and reset
 * ------------------------------------------------------------------------------
-xcip    vgp  v1p  cap_cmim w=51.64u l=51.64u                  ; 4 pF, gain 1/2
-xcin    vgn  v1n  cap_cmim w=51.64u l=51.64u
+* 4 pF a side, gain 1/2, as 16 units of 250 fF in the DAC's common-centroid array
+xcip0   vgp  v1p  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcip1   vgp  v1p  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcip2   vgp  v1p  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcip3   vgp  v1p  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcip4   vgp  v1p  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcip5   vgp  v1p  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcip6   vgp  v1p  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcip7   vgp  v1p  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcip8   vgp  v1p  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcip9   vgp  v1p  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcip10  vgp  v1p  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcip11  vgp  v1p  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcip12  vgp  v1p  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcip13  vgp  v1p  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcip14  vgp  v1p  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcip15  vgp  v1p  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcin0   vgn  v1n  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcin1   vgn  v1n  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcin2   vgn  v1n  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcin3   vgn  v1n  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcin4   vgn  v1n  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcin5   vgn  v1n  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcin6   vgn  v1n  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcin7   vgn  v1n  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcin8   vgn  v1n  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcin9   vgn  v1n  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcin10  vgn  v1n  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcin11  vgn  v1n  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcin12  vgn  v1n  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcin13  vgn  v1n  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcin14  vgn  v1n  cap_cmim w=12.91u l=12.91u mm_ok=1
+xcin15  vgn  v1n  cap_cmim w=12.91u l=12.91u mm_ok=1
 xrstp   vgp  int_rst v1p  vss sg13_lv_nmos w=1u   l=0.13u ng=1
 xrstn   vgn  int_rst v1n  vss sg13_lv_nmos w=1u   l=0.13u ng=1
 
