@@ -3,8 +3,12 @@
 # ------------------------------------------------------------------------------
 
 # Coordinates in um, snapped to the 5 nm grid
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
 proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+    return [format %.3fum [snap $value]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -14,17 +18,21 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc hwire {layer y x1 x2 width} {
+    set y [snap $y]
     set half [expr {$width / 2.0}]
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
 proc vwire {layer x y1 y2 width} {
+    set x [snap $x]
     set half [expr {$width / 2.0}]
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
 # Square contact of a via type, centred on a point
 proc via {type x y size} {
+    set x [snap $x]
+    set y [snap $y]
     set half [expr {$size / 2.0}]
     rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }

@@ -1,0 +1,25 @@
+# ------------------------------------------------------------------------------
+# layout_png.py  Renders the gincr_int1 layout as a small PNG
+# ------------------------------------------------------------------------------
+# Usage: layout_png.py GDS PNG [WIDTH]. Generated the committed
+# doc/gincr_int1_layout.png through `make layout-png`.
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 900
+
+view = lay.LayoutView()
+view.load_layout(gds, True)
+props = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                     "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+if os.path.exists(props):
+    view.load_layer_props(props)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.zoom_fit()
+box = view.box()
+height = int(width * box.height() / box.width())
+view.save_image(png, width, height)
