@@ -2,6 +2,7 @@
 # Makefile  Build, test and sign-off targets of gincr
 # ------------------------------------------------------------------------------
 PYTHON  ?= python3
+PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
@@ -42,10 +43,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/gincr_int1.gds
 
-build/layout/gincr_int1.gds: $(wildcard layout/*.tcl)
+build/layout/gincr_int1.gds: $(wildcard layout/*.tcl) layout/extblock.py
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gincr_int1.tcl > magic.log 2>&1
-	test -s $@
+	$(PYTHON_EXE) layout/extblock.py $@
 
 layout-png: build/layout/gincr_int1.gds
 	$(PYTHON_EXE) doc/layout_png.py $< doc/gincr_int1_layout.png

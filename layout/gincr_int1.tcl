@@ -6,6 +6,7 @@ source $here/draw.tcl
 source $here/array.tcl
 source $here/rows.tcl
 source $here/blocks.tcl
+source $here/ota.tcl
 
 drc off
 set top_cell gincr_int1
@@ -28,7 +29,11 @@ set rows {
                   {xbootn_top {[boot_pmos xbootn vinn gbn]}}}}
     {drv_n   n   {{vss {[concat [driver_nmos] [boot_nmos xbootp vinp gbp] [boot_nmos xbootn vinn gbn]]}}}}
     {caps    cap {{xbootp_xcboot 16.33 xbootp_top xbootp_bot}
-                  {xbootn_xcboot 16.33 xbootn_top xbootn_bot}}}
+                  {xbootn_xcboot 16.33 xbootn_top xbootn_bot} [cmfb_caps]}}
+    {ota_p   p   {{vdd {[ota_pmos]}}}}
+    {ota_n   n   {{vss {[ota_nmos]}}}}
+    {ota_r   n   {{vss {[ota_long]}}}}
+    {ota_c   cap {[ota_caps]}}
 }
 
 proc plan_all {x0} {
@@ -36,7 +41,7 @@ proc plan_all {x0} {
     foreach row $rows {
         lassign $row name type content
         if {$type eq "cap"} {
-            plan_cap_row $name $x0 $content
+            plan_cap_row $name $x0 [subst $content]
         } else {
             plan_row $name $x0 [subst $content]
         }
@@ -135,6 +140,8 @@ foreach channel [channel_list] {
 # ------------------------------------------------------------------------------
 set y [expr {$ay - 7.055 - 4.5}]
 set track_y {}
+set array_track_y {}
+set index 0
 foreach row $rows {
     lassign $row name type
     if {$type ne "cap"} {
@@ -148,17 +155,23 @@ foreach row $rows {
         set stubs [draw_cap_row $name $row_y]
         set y [expr {$row_y - 0.5}]
     }
-    dict for {net ty} $ys {dict lappend track_y $net $ty}
-    set ys [draw_channel $plan($name,down) $y -1 $stubs]
-    dict for {net ty} $ys {dict lappend track_y $net $ty}
+    set channels [list $ys [draw_channel $plan($name,down) $y -1 $stubs]]
+    if {$type eq "cap"} {set channels [lrange $channels 1 1]}
+    foreach ys $channels {
+        dict for {net ty} $ys {
+            dict lappend track_y $net $ty
+            if {$index < 3} {dict lappend array_track_y $net $ty}
+        }
+        incr index
+    }
     set y [expr {$y - [channel_height $plan($name,down)] - 1.0}]
 }
 
 # Array lines down to their lowest track
 foreach line $array_lines {
     lassign $line net x ytop
-    if {[dict exists $track_y $net]} {
-        set ylow [tcl::mathfunc::min {*}[dict get $track_y $net]]
+    if {[dict exists $array_track_y $net]} {
+        set ylow [tcl::mathfunc::min {*}[dict get $array_track_y $net]]
         if {$ylow < $ytop} {vwire m4 $x [expr {$ylow - 0.3}] $ytop 0.6}
     }
 }

@@ -29,10 +29,21 @@ proc cell_terminals {type cell w l nf} {
     set bbox [box values]
     set terms {}
     if {$type eq "rppd"} {
-        lassign [label_xy $cell R1] x y
-        lappend terms [list r1 $x $y]
-        lassign [label_xy $cell R2] x y
-        lappend terms [list r2 $x $y]
+        # Placed turned by 90 degrees, the heads to the left and right
+        lassign $bbox x1 y1 x2 y2
+        set bbox [list $y1 $x1 $y2 $x2]
+        set head [expr {[lindex [label_xy $cell R1] 1] - 0.04}]
+        lappend terms [list r1 $head 0.0] [list r2 [expr {-$head}] 0.0]
+    } elseif {$nf < 0} {
+        set nf [expr {-$nf}]
+        set y [lindex [label_xy $cell D0] 1]
+        set step [expr {$l + 0.38}]
+        for {set i 0} {$i <= $nf} {incr i} {
+            lappend terms [list c$i [expr {($i - $nf / 2.0) * $step}] $y]
+        }
+        for {set i 0} {$i < $nf} {incr i} {
+            lappend terms [list g$i [expr {($i + 0.5 - $nf / 2.0) * $step}] [expr {[lindex $bbox 1] + 0.1}] [list via]]
+        }
     } elseif {$nf == 1 && $w < 0.6} {
         # Narrow devices come without vias, which would break M1.b and V1.b.
         # Their contacts get their own Via1, the drain and source ones moved
@@ -55,10 +66,7 @@ proc cell_terminals {type cell w l nf} {
             set role [expr {$i % 2 ? "s" : "d"}]
             lappend terms [list $role [expr {($i - $nf / 2.0) * $step}] $y]
         }
-        # Metal2 over the whole gate strap, which also covers the per-finger
-        # via pads that would otherwise leave notches against the stub
-        set half [expr {$nf * $step / 2.0}]
-        lappend terms [list g 0.0 [expr {[lindex $bbox 1] + 0.145}] [list bar $half [lindex $bbox 1]]]
+        lappend terms [list g 0.0 [expr {[lindex $bbox 1] + 0.03}] [list via]]
     }
     load $top_cell
     set terminal_cache($cell) [list $bbox $terms]
@@ -75,7 +83,10 @@ proc mos_cell {type w l nf} {
                     gate_to_polycont 0.26 viasrc 0 viadrn 0 viagate 0]
     }
     if {$nf > 1} {
-        return [device $type w $finger l $l nf $nf topc 0 botc 1 conn_gates 1]
+        # The kit's gate via pad of a multi-finger device reaches under the
+        # outer drain strips (M2.b), so the strap gets its own Via1, set low
+        # to clear the centre strip.
+        return [device $type w $finger l $l nf $nf topc 0 botc 1 conn_gates 1 viagate 0]
     }
     return [device $type w $finger l $l nf 1 topc 0 botc 1]
 }
@@ -100,16 +111,26 @@ proc plan_row {row x0 segments} {
         set left $x
         foreach spec $devices {
             lassign $spec name type w l nf d g s
-            set cell [mos_cell $type $w $l $nf]
-            lassign [cell_terminals $type $cell $w $l $nf] bbox terms
+            if {[llength $d] > 1} {
+                set cell [device $type w $w l $l nf $nf topc 0 botc 1 conn_gates 0 viagate 0]
+                lassign [cell_terminals $type $cell $w $l -$nf] bbox terms
+                set nets {}
+                foreach net $d index [lsearch -all $d *] {dict set nets c$index $net}
+                foreach net $g index [lsearch -all $g *] {dict set nets g$index $net}
+            } else {
+                set cell [mos_cell $type $w $l $nf]
+                lassign [cell_terminals $type $cell $w $l $nf] bbox terms
+                set nets [list d $d g $g s $s r1 $d r2 $g]
+            }
             lassign $bbox bx1 by1 bx2 by2
             set ox [expr {$x - $bx1}]
-            lappend items [list $cell $name $ox $by1 $terms]
+            set orient [expr {$type eq "rppd" ? 90 : 0}]
+            lappend items [list $cell $name $ox $by1 $terms $orient]
             set height [expr {max($height, $by2 - $by1)}]
             foreach term $terms {
                 lassign $term role tx ty
-                set net [dict get [list d $d g $g s $s r1 $d r2 $g] $role]
-                if {$role in {d s r1}} {
+                set net [dict get $nets $role]
+                if {$role in {d s r1} || [string match c* $role]} {
                     lappend up [list $net [expr {$ox + $tx}] m2 $name $role]
                 } else {
                     lappend down [list $net [expr {$ox + $tx}] m2 $name $role]
@@ -200,9 +221,9 @@ proc draw_row {row y type} {
     set stub_y {}
     set top [expr {$y + $plan($row,height)}]
     foreach item $plan($row,items) {
-        lassign $item cell name ox by1 terms
+        lassign $item cell name ox by1 terms orient
         set oy [expr {$y - $by1}]
-        place $cell $name $ox $oy
+        place $cell $name $ox $oy $orient
         foreach term $terms {
             lassign $term role tx ty extra
             set tx [expr {$ox + $tx}]
@@ -214,10 +235,6 @@ proc draw_row {row y type} {
                 via via1 $tx $ty 0.3
             } elseif {[lindex $extra 0] eq "via"} {
                 via via1 $tx $ty 0.3
-            } elseif {[lindex $extra 0] eq "bar"} {
-                lassign $extra - half bottom
-                set bottom [expr {$oy + $bottom}]
-                rect m2 [expr {$tx - $half}] $bottom [expr {$tx + $half}] [expr {$bottom + 0.25}]
             }
         }
     }
