@@ -180,10 +180,13 @@ foreach line $array_lines {
 # Bus and ports
 # ------------------------------------------------------------------------------
 set bus_top [expr {$ay - 7.055 - 2.0}]
+# Ports reach up to their labels, inner nets span their own tracks only
 foreach net $bus {
     set ys [expr {[dict exists $track_y $net] ? [dict get $track_y $net] : {}}]
-    set ylow [tcl::mathfunc::min [expr {$bus_top - 1.0}] {*}$ys]
-    vwire m4 $bus_x($net) [expr {$ylow - 0.3}] $bus_top 0.4
+    if {$net in $ports} {lappend ys $bus_top [expr {$bus_top - 1.0}]}
+    set ylow  [tcl::mathfunc::min {*}$ys]
+    set yhigh [tcl::mathfunc::max {*}$ys]
+    vwire m4 $bus_x($net) [expr {$ylow - 0.3}] [expr {$yhigh + 0.3}] 0.4
 }
 set index 0
 foreach net $ports {
