@@ -9,7 +9,7 @@ import sys
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
-width = int(sys.argv[3]) if len(sys.argv) > 3 else 900
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 600
 
 view = lay.LayoutView()
 view.load_layout(gds, True)
@@ -19,7 +19,10 @@ if os.path.exists(props):
     view.load_layer_props(props)
 view.max_hier()
 view.set_config("background-color", "#ffffff")
-view.zoom_fit()
-box = view.box()
+view.set_config("text-visible", "false")
+view.set_config("grid-visible", "false")
+box = view.cellview(0).layout().top_cell().dbbox().enlarged(5.0, 5.0)
 height = int(width * box.height() / box.width())
+view.resize(width, height)
+view.zoom_box(box)
 view.save_image(png, width, height)
