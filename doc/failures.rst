@@ -223,3 +223,83 @@ was made. Figures name the bench that showed them.
    at ff_hot, tt and ss_cold. The refresh capacitors (50 fF against 100 fF of
    sense) move the common mode by about a fifth of its error per cycle, so
    the loop needs about five cycles from a cold start.
+
+6. Layout
+=========
+
+The first integrator is drawn by ``make layout``, which runs the Magic script
+of layout/ with the kit's generators and writes build/layout/gincr_int1.gds.
+The 80 MIM units form one 10 by 8 array with a ring of 32 dummies, whose
+plates are chained on Metal5 and TopMetal1 and tied to vss. The core rows
+are listed below, counted from the bottom of the core, p and n standing for
+the unit of each side.
+
+===== ==========================================================
+Row   Units, left to right
+===== ==========================================================
+0, 4  Cint1 p n p n p n p n
+1, 5  Cint1 n p n p n p n p
+2     DAC p0 n1 p2 n3 p4 n5 p6 n7
+3     DAC p7 n6 p5 n4 p3 n2 p1 n0
+===== ==========================================================
+
+The two units of every element are point-symmetric about the centre of the
+array, as are the 16 units of each side of Cint1. Top plates leave on two
+TopMetal2 lines a row, bottom plates on four Metal4 lines under each column.
+Transistors sit in rows, each terminal on a Metal2 stub to a Metal3 track of
+its net, and nets shared between rows run on a Metal4 bus at the left. The
+OTA1 input pair is one 18-finger device in ABBA order and its four load
+devices one 6-finger device, both with a dummy finger at each end.
+
+The figures below come from ``signoff run signoff/gincr_int1.toml`` on the
+layout of this section. The layout measures 257 by 455 um (116,950 um2).
+
+=========== ======================== ==========================================
+Check       Result                   Note
+=========== ======================== ==========================================
+drc         0 errors
+lvs         fails before matching    ideal wire loads in the schematic (6.5)
+pex         passes
+settle      311, 255 and 398 ns      tt, ss_cold, ff_hot, at most 350 (6.6)
+=========== ======================== ==========================================
+
+6.1 Narrow devices broke Metal1 and Via1 rules
+   The kit's MOS generator gave a finger under 0.6 um a gate contact 0.16 um
+   from the drain and source Metal1 (M1.b), Via1 0.2 um apart (V1.b) and
+   drain pads under the Metal1 area rule (M1.d). Such devices are now drawn
+   with ``gate_to_polycont 0.26`` and no vias of their own, and the script
+   adds a Metal1 tab and a Via1 on each terminal.
+
+6.2 Gate via pad under the outer drain strips
+   With two fingers and ``conn_gates 1`` the generator's gate Metal2 pad
+   reached under the outer drain strips, 0.105 um below them (M2.b). The gate
+   strap of every multi-finger device now gets a Via1 of the script, set
+   0.12 um lower than the pad so that it clears the centre strip.
+
+6.3 Magic paints nBuLay and ThickGateOx in the wrong place
+   A variable reused inside the row drawing moved the substrate tie strips
+   into the devices, and Magic wrote nBuLay and ThickGateOx where the strips
+   met the transistors (NBL.a, TGO.a and others). The strips are now drawn
+   0.8 um below every row.
+
+6.4 Dummy fingers not dropped by LVS
+   The input pair dummies first had their gates on vdd and both diffusions on
+   n1p. LVS merged the two into one extra PMOS instead of dropping them. Their
+   gates are now on n1p too, so drain, source and gate are one net.
+
+6.5 Schematic holds ideal wire loads
+   The estimated wire loads (cw_*) of gincr_int1 and gincr_boot are ideal
+   capacitors, which LVS refuses. They must leave the schematics of drawn
+   blocks, but gincr_boot is also used by gincr_sum, which is not drawn. With
+   the cw_* lines taken out of copies of the three files, the layout matches
+   (signoff run --only lvs on a configuration that names the copies).
+
+6.6 Settling slower on the extracted netlist
+   On the schematic with Cint1 split into units, int1_settle gives 206, 210
+   and 282 ns at tt, ss_cold and ff_hot. On the extracted netlist it gives
+   311, 255 and 398 ns. The extraction puts 227 fF between v1p and v1n and
+   126 fF between vgp and vgn, against wire load estimates of 30 fF and
+   15 fF to ground. Tracks 1 um apart instead of 0.6 um lowered the v1p to
+   v1n coupling only to 169 fF, so most of it comes from elsewhere. The
+   coupling must be located, and the two sides of each pair separated or
+   shielded, before the row can hold at ff_hot.
