@@ -8,7 +8,7 @@ comp  decision time and power of one comparator
 * Supply and strobe
 * ------------------------------------------------------------------------------
 vdd    vdd   0     {vdd}
-vst    stx   0     pulse(0 {vdd} 504.5n 1n 1n 494n 1000n)
+vst    stx   0     pulse(0 {vdd} 504.5n 1n 1n 29n 1000n)
 rst    stx   strobe 100
 cw_st  strobe 0    5f
 
