@@ -29,7 +29,7 @@ crn    vrefn_q 0   100p
 * operating point without a solution.
 vp2s   p2sx  0     pulse({vdd} 0 399.5n 1n 1n 559n 1000n)
 vp1s   p1sx  0     pulse(0 {vdd} 404.5n 1n 1n 539n 1000n)
-vst    stx   0     pulse(0 {vdd} 904.5n 1n 1n 494n 1000n)
+vst    stx   0     pulse(0 {vdd} 904.5n 1n 1n 29n 1000n)
 rp1s   p1sx  p1s   100
 rp2s   p2sx  p2s   100
 rst    stx   strobe 100
@@ -104,19 +104,24 @@ save v(sump) v(sumn) v(xd)
 tran 1n 24.5u 0 50n
 linearize v(sump) v(sumn) v(xd)
 
-* Summing-node common mode just before the first strobe, at 900 ns
-let cm = (v(sump)[900] + v(sumn)[900])/2
+* Summing-node common mode at the first decision, just before the strobe edge
+let cm = (v(sump)[904] + v(sumn)[904])/2
 echo "sum_cm_v = $&cm"
 
-* x after the last move of each window, in Delta, three trials a window
+* x after the last move of each window, in Delta, three trials a window, and
+* the worst distance from (i - 4.5) Delta
 let delta = (0.85 - 0.35)/4
+let worst = 0
 let window = 0
 while window < 8
   let last = (3*window + 2)*1000 + 1095
   let th_delta = v(xd)[last]/delta
   let index = window + 1
   echo "th{$&index}_delta = $&th_delta"
+  let error = abs(th_delta - (window + 1 - 4.5))
+  let worst = (worst + error + abs(worst - error))/2
   let window = window + 1
 end
+echo "worst_threshold_err_delta = $&worst"
 .endc
 .end

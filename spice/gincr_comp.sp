@@ -10,7 +10,7 @@
 * The core evaluates while strobe is high and resets as soon as it falls. All
 * eight comparators share the edge, so their resets make one event.
 xmsp   rst   strobe vdd  vdd   sg13_lv_pmos w=1u    l=0.13u ng=1
-xmsn   rst   strobe vss  vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xmsn   rst   strobe vss  vss   sg13_lv_nmos w=0.3u  l=0.5u  ng=1
 
 * ------------------------------------------------------------------------------
 * Tail and input pairs
