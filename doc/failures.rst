@@ -132,6 +132,37 @@ was made. Figures name the bench that showed them.
    then within 0.05 Delta of their targets at tt, ss_cold and ff_hot
    (quant). The isolation capacitors lower the summing gain to 0.075.
 
+3.10 Comparator decided against its input
+   The lean comparator first set its output latch through one NMOS on lp and
+   one on ln, with drains at out and qb. It then decided against its last
+   decision in every cycle, even with 10 mV in (comp at tt). The strobe edge
+   swings lp and ln by about 1 V of common mode (dp and dn to -0.9 V), and
+   the gate capacitance of the two NMOS differed with the voltage on their
+   drains, so the load followed the state held, as in 3.4. lp and ln now
+   each drive one equal inverter, and the latch takes its PMOS supplies from
+   the inverter outputs. The comparator has 21 MOS for it.
+
+3.11 Output latch stopped halfway
+   With the latch PMOS wells at vdd, the node whose supply fell stopped at
+   0.62 V, close to the other side's trip point, and the decision took
+   7.1 ns at ss_cold (comp). The PMOS wells are now tied to their sources,
+   the PMOS are 1 um wide and the NMOS 1 um long, which gives 5.5 ns.
+
+3.12 Timestep too small in the quantizer at the strobe edge
+   quant at tt stopped at 16.9 us, at a strobe rise, with trouble at node
+   vcmi. The strobe inverters turned all eight tails on within 0.3 ns. A
+   0.3 um by 0.5 um NMOS in each strobe inverter spreads the edge over about
+   0.5 ns, and quant then runs through at tt, ss_cold and ff_hot.
+
+3.13 Quantizer without gate isolation
+   With the common reset, quant was run at tt and ss_cold with every
+   comparator gate straight on the summing nodes and the taps, and with the
+   ladder set for the summing gain of 0.135 that the common mode then gave
+   (0.390 V). Every threshold lay more than 0.35 Delta beyond its target,
+   the end of the search. The cause was not measured. The strobe kick on the
+   summing nodes, which the isolation spreads alike over the four gates of
+   each comparator, is the likely one, so the isolation stays.
+
 4. Integration
 ==============
 

@@ -8,7 +8,10 @@
 * Strobe inverter
 * ------------------------------------------------------------------------------
 * The core evaluates while strobe is high and resets as soon as it falls. All
-* eight comparators share the edge, so their resets make one event.
+* eight comparators share the edge, so their resets make one event. The long
+* NMOS spreads the tail turn-on over about 0.5 ns. A 0.13 um NMOS switched all
+* eight tails in 0.3 ns and stopped the quant bench at tt with a timestep too
+* small.
 xmsp   rst   strobe vdd  vdd   sg13_lv_pmos w=1u    l=0.13u ng=1
 xmsn   rst   strobe vss  vss   sg13_lv_nmos w=0.3u  l=0.5u  ng=1
 
@@ -42,8 +45,10 @@ xmr2   ln    rst   vss   vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * lp and ln each drive one equal inverter, whose output starts at vdd in every
 * cycle, so the load on the core does not follow the state held. Gates on lp
-* and ln with drains at out and qb gave up to 10 mV of offset towards the
-* other state, from the common-mode swing of the core at the strobe edge.
+* and ln with drains at out and qb made the comparator decide against 10 mV,
+* from the common-mode swing of the core at the strobe edge. The two
+* inverters bring the comparator to 21 MOS, one over its share of the device
+* allowance, and are kept for that reason.
 xmip   lpb   lp    vdd   vdd   sg13_lv_pmos w=0.5u  l=0.13u ng=1
 xmin   lpb   lp    vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
 xmjp   lnb   ln    vdd   vdd   sg13_lv_pmos w=0.5u  l=0.13u ng=1
