@@ -148,11 +148,15 @@ was made. Figures name the bench that showed them.
    7.1 ns at ss_cold (comp). The PMOS wells are now tied to their sources,
    the PMOS are 1 um wide and the NMOS 1 um long, which gives 5.5 ns.
 
-3.12 Timestep too small in the quantizer at the strobe edge
+3.12 Timestep too small in the quantizer at the strobe edge, still open
    quant at tt stopped at 16.9 us, at a strobe rise, with trouble at node
    vcmi. The strobe inverters turned all eight tails on within 0.3 ns. A
    0.3 um by 0.5 um NMOS in each strobe inverter spreads the edge over about
-   0.5 ns, and quant then runs through at tt, ss_cold and ff_hot.
+   0.5 ns, and quant then runs through at tt and ff_hot. It stops the same
+   way at ss_cold at 19.4 us, and in 3 of 30 mismatch samples at tt, so the
+   cause is still open. The channel charge of the long input devices pulls
+   dp and dn to about -0.9 V at the strobe edge (comp at tt), which is the
+   first place to look.
 
 3.13 Quantizer without gate isolation
    With the common reset, quant was run at tt and ss_cold with every
@@ -162,6 +166,16 @@ was made. Figures name the bench that showed them.
    the end of the search. The cause was not measured. The strobe kick on the
    summing nodes, which the isolation spreads alike over the four gates of
    each comparator, is the likely one, so the isolation stays.
+
+3.14 Quantizer thresholds under mismatch, still open
+   quant with 30 fixed-seed mismatch samples at tt puts at least one
+   threshold of every finished sample 0.35 Delta or more from its target,
+   the end of the search, against 0.05 Delta without mismatch. Many single
+   thresholds also sit at 0.35 Delta, which points to an offset of several
+   mV at the comparator, well above the 1.6 mV of its two input pairs. The
+   minimum-size latch devices, whose offset the short integration of the
+   core does not divide down, are the first suspect. The search range has to
+   grow before the spread can be measured.
 
 4. Integration
 ==============
