@@ -37,16 +37,16 @@ rst    stx   strobe 100
 * ------------------------------------------------------------------------------
 * Threshold search
 * ------------------------------------------------------------------------------
-* Successive approximation, three trials for each threshold in turn. Trial n
+* Successive approximation, four trials for each threshold in turn. Trial n
 * samples x from 405 ns into its cycle and decides at 905 ns. Its comparator
-* then moves x by 0.2, 0.1 and 0.05 Delta, down after a high decision and up
-* after a low one, so x ends within 0.05 Delta of the threshold if it lies
-* within 0.35 Delta of the ideal (i - 4.5) Delta. A result of exactly 0.35
-* Delta off means the threshold is at least that far. The trial count is
-* offset by 1e-3 so that floor() never sees a solved value just below an
+* then moves x by 0.4, 0.2, 0.1 and 0.05 Delta, down after a high decision
+* and up after a low one, so x ends within 0.05 Delta of the threshold if it
+* lies within 0.75 Delta of the ideal (i - 4.5) Delta. A result of exactly
+* 0.75 Delta off means the threshold is at least that far. The trial count
+* is offset by 1e-3 so that floor() never sees a solved value just below an
 * integer.
-.param trials = 3
-.param first  = 0.025
+.param trials = 4
+.param first  = 0.05
 btrial trial 0     v = floor((time - 200n)/1u) + 1e-3
 bwin   win   0     v = floor((v(trial) + 0.5)/trials)
 bk     kk    0     v = v(trial) - trials*v(win)
@@ -101,20 +101,20 @@ cw_c7  c7    0     10f
 .control
 set num_threads=1
 save v(sump) v(sumn) v(xd)
-tran 1n 24.5u 0 50n
+tran 1n 32.5u 0 50n
 linearize v(sump) v(sumn) v(xd)
 
 * Summing-node common mode at the first decision, just before the strobe edge
 let cm = (v(sump)[904] + v(sumn)[904])/2
 echo "sum_cm_v = $&cm"
 
-* x after the last move of each window, in Delta, three trials a window, and
+* x after the last move of each window, in Delta, four trials a window, and
 * the worst distance from (i - 4.5) Delta
 let delta = (0.85 - 0.35)/4
 let worst = 0
 let window = 0
 while window < 8
-  let last = (3*window + 2)*1000 + 1095
+  let last = (4*window + 3)*1000 + 1095
   let th_delta = v(xd)[last]/delta
   let index = window + 1
   echo "th{$&index}_delta = $&th_delta"

@@ -20,25 +20,25 @@ xmsn   rst   strobe vss  vss   sg13_lv_nmos w=0.3u  l=0.5u  ng=1
 * ------------------------------------------------------------------------------
 * The threshold pair is crossed into the signal pair, so the p side sums inp
 * and thn and the n side inn and thp.
-xmt    cs    rst   vdd   vdd   sg13_lv_pmos w=2u    l=0.13u ng=1
-xm1    dp    inp   cs    cs    sg13_lv_pmos w=2.4u  l=2u    ng=1  ; 4.8 um2, 1.1 mV per pair
-xm2    dp    thn   cs    cs    sg13_lv_pmos w=2.4u  l=2u    ng=1
-xm3    dn    inn   cs    cs    sg13_lv_pmos w=2.4u  l=2u    ng=1
-xm4    dn    thp   cs    cs    sg13_lv_pmos w=2.4u  l=2u    ng=1
+xmt    cs    rst   vdd   vdd   sg13_lv_pmos w=1u    l=1u    ng=1  ; slow turn-on, less channel-charge kick
+xm1    dp    inp   cs    cs    sg13_lv_pmos w=4.8u l=0.5u  ng=1  ; 2.4 um2, short L keeps the turn-on kick small
+xm2    dp    thn   cs    cs    sg13_lv_pmos w=4.8u l=0.5u  ng=1
+xm3    dn    inn   cs    cs    sg13_lv_pmos w=4.8u l=0.5u  ng=1
+xm4    dn    thp   cs    cs    sg13_lv_pmos w=4.8u l=0.5u  ng=1
 
 * ------------------------------------------------------------------------------
 * Regenerative latch
 * ------------------------------------------------------------------------------
-xml1   lp    ln    dp    dp    sg13_lv_pmos w=1u    l=0.13u ng=1
-xml2   ln    lp    dn    dn    sg13_lv_pmos w=1u    l=0.13u ng=1
-xml3   lp    ln    vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
-xml4   ln    lp    vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xml1   lp    ln    dp    dp    sg13_lv_pmos w=2u    l=0.5u  ng=1
+xml2   ln    lp    dn    dn    sg13_lv_pmos w=2u    l=0.5u  ng=1
+xml3   lp    ln    vss   vss   sg13_lv_nmos w=1u    l=0.5u  ng=1
+xml4   ln    lp    vss   vss   sg13_lv_nmos w=1u    l=0.5u  ng=1
 
 * reset while strobe is low
-* dp and dn are left to discharge through the latch PMOS into lp and ln. Both
-* sit at vdd after every decision, so they return alike whatever was decided.
 xmr1   lp    rst   vss   vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1
 xmr2   ln    rst   vss   vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1
+xmr3   dp    rst   vss   vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1
+xmr4   dn    rst   vss   vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Set-reset output latch
