@@ -27,11 +27,10 @@ xmnb y  b  vss vss sg13_lv_nmos w={wn} l=0.13u
 * ------------------------------------------------------------------------------
 * Phase generator
 * ------------------------------------------------------------------------------
-* Every delay is one R C node read by one inverter. A small capacitor from a
-* later node of the same polarity kicks the R C node once the inverter trips,
-* so the slow ramp is squared up in that one stage and no gate after it sees
-* a slow edge. Delays that only one edge needs are reset by a device that
-* switches with the clock edge it belongs to, so no phase edge stands alone.
+* Every delay is one R C node read by one inverter, so only that inverter
+* sees the slow ramp. Delays that only one edge needs are reset by a device
+* that switches with the clock edge it belongs to, so no phase edge stands
+* alone.
 .subckt gincr_clkgen clk int_rst p1 p1d p1s strobe clkd p2 p2d p2s vdd vss
 
 * clock input
@@ -40,34 +39,29 @@ xckn   clk    ck_n   vdd vss gincr_clkgen_inv wn=1u wp=2u
 * p1d fall, 3 ns after clk falls, reset as clk rises
 xr3    clk    n3     vss rppd w=0.5u l=62u
 xc3    n3     vss    cap_cmim w=8u l=8u
-xcf3   p1d    n3     cap_cmim w=3u l=3u
 xs3    n3     ck_n   vdd vdd sg13_lv_pmos w=1u l=0.13u
 xx3    n3     x3b    vdd vss gincr_clkgen_inv wn=0.5u wp=1u
 
 * p1 side rise, 7 ns after clk rises, reset with the p1d fall
 xr6    clk    n6     vss rppd w=0.5u l=112u
 xc6    n6     vss    cap_cmim w=8u l=8u
-xcf6   p1     n6     cap_cmim w=3u l=3u
 xs6    n6     x3b    vss vss sg13_lv_nmos w=1u l=0.13u
 xx6    n6     x6b    vdd vss gincr_clkgen_inv wn=1u wp=2u
 
 * clkd, both edges 26 ns after x3b
 xr30   x3b    n30    vss rppd w=0.5u l=275u
 xc30   n30    vss    cap_cmim w=11.5u l=11.5u
-xcf30  clkd   n30    cap_cmim w=4.5u l=4.5u
 xk30   n30    kd_n   vdd vss gincr_clkgen_inv wn=0.5u wp=1u
 xkd    kd_n   clkd   vdd vss gincr_clkgen_inv wn=1u wp=2u
 
 * p1s fall and p2 rise, timed from p1d falling, reset as the p1 side rises
 xr45   p1d    n45    vss rppd w=0.5u l=440u
 xc45   n45    vss    cap_cmim w=11.5u l=11.5u
-xcf45  p1s    n45    cap_cmim w=4.5u l=4.5u
 xs45   n45    x6b    vdd vdd sg13_lv_pmos w=1u l=0.13u
 xa45   n45    a45    vdd vss gincr_clkgen_inv wn=0.5u wp=1u
 
 xr60   p1d    n60    vss rppd w=0.5u l=595u
 xc60   n60    vss    cap_cmim w=11.5u l=11.5u
-xcf60  p2s_n  n60    cap_cmim w=4.5u l=4.5u
 xs60   n60    x6b    vdd vdd sg13_lv_pmos w=1u l=0.13u
 xa60   n60    a60    vdd vss gincr_clkgen_inv wn=0.5u wp=1u
 
@@ -86,7 +80,6 @@ xp2    p2s_n  int_rst p2    vdd vss gincr_clkgen_nor2 wn=1.5u wp=6u
 
 xr2d   p2     n2d    vss rppd w=0.5u l=18u
 xc2d   n2d    vss    cap_cmim w=8u l=8u
-xcf2d  p2d    n2d    cap_cmim w=3u l=3u
 xd2d   n2d    p2d_n  vdd vss gincr_clkgen_inv wn=0.5u wp=1u
 xp2d   p2d_n  p2d    vdd vss gincr_clkgen_inv wn=1u wp=2u
 
