@@ -17,11 +17,11 @@ int1_loop: first integrator amplifier loop gain in each configuration
 * ------------------------------------------------------------------------------
 * op/on: amplifier outputs, np/nn: network side of the break (v1)
 * cms/cmc: CMFB sense node and second-stage gate
-* p1 high selects the p1 CMFB bank; rst shorts Cint; cs joins the 2 pF of
-* unit capacitors (left plates on the reference, AC ground); ld adds the
-* int2 and summing-network loads (250 fF and 800 fF).
-.subckt loopcfg op on np nn cms cmc vdd vcmi p1 rst cs ld=1
-xota    vgn  vgp  op   on   cms  cmc  p1 vcmi ibias vdd 0 gincr_ota1
+* p1 or p2s high selects the CMFB bank of that phase; rst shorts Cint; cs
+* joins the 2 pF of unit capacitors (left plates on the reference, AC ground);
+* ld adds the int2 and summing-network loads (250 fF and 800 fF).
+.subckt loopcfg op on np nn cms cmc vdd vcmi p1 p2s rst cs ld=1
+xota    vgn  vgp  op   on   cms  cmc  p1 p2s vcmi ibias vdd 0 gincr_ota1
 * 5 uA sink standing in for the bias block, one for each copy
 isink   ibias 0   5u
 
@@ -68,20 +68,20 @@ vlo     lo     0      0
 * ------------------------------------------------------------------------------
 * Configurations
 * ------------------------------------------------------------------------------
-* name   p1  rst cs  ld
-* a      hi  lo  lo  1    p1: sampling, int2 and summing loads on v1
-* b      lo  lo  hi  0    p2: transfer, v1 unloaded
-* c      lo  lo  hi  1    p2 with the loads left on
-* d      hi  hi  lo  1    reset during p1
-* e      lo  hi  lo  0    reset during p2 (p2 gated off)
+* name   p1  p2s rst cs  ld
+* a      hi  lo  lo  lo  1    p1: sampling, int2 and summing loads on v1
+* b      lo  hi  lo  hi  0    p2: transfer, v1 unloaded
+* c      lo  hi  lo  hi  1    p2 with the loads left on
+* d      hi  lo  hi  lo  1    reset during p1
+* e      lo  hi  hi  lo  0    reset during p2 (p2 gated off, p2s running)
 .param  vinj = 1
 
 * differential, voltage injection
-xav     avop avon avnp avnn avs avs vdd vcmi hi lo lo loopcfg ld=1
-xbv     bvop bvon bvnp bvnn bvs bvs vdd vcmi lo lo hi loopcfg ld=0
-xcv     cvop cvon cvnp cvnn cvs cvs vdd vcmi lo lo hi loopcfg ld=1
-xdv     dvop dvon dvnp dvnn dvs dvs vdd vcmi hi hi lo loopcfg ld=1
-xev     evop evon evnp evnn evs evs vdd vcmi lo hi lo loopcfg ld=0
+xav     avop avon avnp avnn avs avs vdd vcmi hi lo lo lo loopcfg ld=1
+xbv     bvop bvon bvnp bvnn bvs bvs vdd vcmi lo hi lo hi loopcfg ld=0
+xcv     cvop cvon cvnp cvnn cvs cvs vdd vcmi lo hi lo hi loopcfg ld=1
+xdv     dvop dvon dvnp dvnn dvs dvs vdd vcmi hi lo hi lo loopcfg ld=1
+xev     evop evon evnp evnn evs evs vdd vcmi lo hi hi lo loopcfg ld=0
 vavp    avnp avop dc 0 ac 0.5
 vavn    avnn avon dc 0 ac -0.5
 vbvp    bvnp bvop dc 0 ac 0.5
@@ -94,11 +94,11 @@ vevp    evnp evop dc 0 ac 0.5
 vevn    evnn evon dc 0 ac -0.5
 
 * differential, current injection
-xai     aiop aion ainp ainn ais ais vdd vcmi hi lo lo loopcfg ld=1
-xbi     biop bion binp binn bis bis vdd vcmi lo lo hi loopcfg ld=0
-xci     ciop cion cinp cinn cis cis vdd vcmi lo lo hi loopcfg ld=1
-xdi     diop dion dinp dinn dis dis vdd vcmi hi hi lo loopcfg ld=1
-xei     eiop eion einp einn eis eis vdd vcmi lo hi lo loopcfg ld=0
+xai     aiop aion ainp ainn ais ais vdd vcmi hi lo lo lo loopcfg ld=1
+xbi     biop bion binp binn bis bis vdd vcmi lo hi lo hi loopcfg ld=0
+xci     ciop cion cinp cinn cis cis vdd vcmi lo hi lo hi loopcfg ld=1
+xdi     diop dion dinp dinn dis dis vdd vcmi hi lo hi lo loopcfg ld=1
+xei     eiop eion einp einn eis eis vdd vcmi lo hi hi lo loopcfg ld=0
 vaip    ainp aiop 0
 vain    ainn aion 0
 vbip    binp biop 0
@@ -121,11 +121,11 @@ ieip    0 einp dc 0 ac 0.5
 iein    0 einn dc 0 ac -0.5
 
 * common mode, voltage injection (cmsense drives, cmctl is loaded)
-xaw     awop awon awop awon aws awc vdd vcmi hi lo lo loopcfg ld=1
-xbw     bwop bwon bwop bwon bws bwc vdd vcmi lo lo hi loopcfg ld=0
-xcw     cwop cwon cwop cwon cws cwc vdd vcmi lo lo hi loopcfg ld=1
-xdw     dwop dwon dwop dwon dws dwc vdd vcmi hi hi lo loopcfg ld=1
-xew     ewop ewon ewop ewon ews ewc vdd vcmi lo hi lo loopcfg ld=0
+xaw     awop awon awop awon aws awc vdd vcmi hi lo lo lo loopcfg ld=1
+xbw     bwop bwon bwop bwon bws bwc vdd vcmi lo hi lo hi loopcfg ld=0
+xcw     cwop cwon cwop cwon cws cwc vdd vcmi lo hi lo hi loopcfg ld=1
+xdw     dwop dwon dwop dwon dws dwc vdd vcmi hi lo hi lo loopcfg ld=1
+xew     ewop ewon ewop ewon ews ewc vdd vcmi lo hi hi lo loopcfg ld=0
 vaw     awc aws dc 0 ac 1
 vbw     bwc bws dc 0 ac 1
 vcw     cwc cws dc 0 ac 1
@@ -133,11 +133,11 @@ vdw     dwc dws dc 0 ac 1
 vew     ewc ews dc 0 ac 1
 
 * common mode, current injection
-xaj     ajop ajon ajop ajon ajs ajc vdd vcmi hi lo lo loopcfg ld=1
-xbj     bjop bjon bjop bjon bjs bjc vdd vcmi lo lo hi loopcfg ld=0
-xcj     cjop cjon cjop cjon cjs cjc vdd vcmi lo lo hi loopcfg ld=1
-xdj     djop djon djop djon djs djc vdd vcmi hi hi lo loopcfg ld=1
-xej     ejop ejon ejop ejon ejs ejc vdd vcmi lo hi lo loopcfg ld=0
+xaj     ajop ajon ajop ajon ajs ajc vdd vcmi hi lo lo lo loopcfg ld=1
+xbj     bjop bjon bjop bjon bjs bjc vdd vcmi lo hi lo hi loopcfg ld=0
+xcj     cjop cjon cjop cjon cjs cjc vdd vcmi lo hi lo hi loopcfg ld=1
+xdj     djop djon djop djon djs djc vdd vcmi hi lo hi lo loopcfg ld=1
+xej     ejop ejon ejop ejon ejs ejc vdd vcmi lo hi hi lo loopcfg ld=0
 vaj     ajc ajs 0
 vbj     bjc bjs 0
 vcj     cjc cjs 0

@@ -27,7 +27,7 @@ ibias   ibias  0      5u
 * ------------------------------------------------------------------------------
 * Amplifier in p2
 * ------------------------------------------------------------------------------
-xota    vgn  vgp  v1p  v1n  cms  cms  0 vcmi ibias vdd 0 gincr_ota1
+xota    vgn  vgp  v1p  v1n  cms  cms  0 vdd vcmi ibias vdd 0 gincr_ota1
 
 * input: reference on the p-side left plates; n side held at vrefn
 vsig    lpp  0    dc 0.85 ac 1

@@ -41,13 +41,15 @@ cinn    vinn   0      100p
 * those cycles. The first transfer is at 2560 ns.
 vp1     p1s    0      pulse({vdd} 0 500n 1n 1n 499n 1000n)
 vp1d    p1ds   0      pulse({vdd} 0 503n 1n 1n 499n 1000n)
-vp2     p2s    0      pulse(0 {vdd} 2560n 1n 1n 439n 1000n)
+vp2     p2src  0      pulse(0 {vdd} 2560n 1n 1n 439n 1000n)
 vp2d    p2ds   0      pulse(0 {vdd} 2560n 1n 1n 442n 1000n)
+vp2s    p2ssrc 0      pulse(0 {vdd} 560n  1n 1n 439n 1000n)
 vrst    rsts   0      pwl(0 {vdd} 2530n {vdd} 2531n 0)
 rp1     p1s    p1     100
 rp1d    p1ds   p1d    100
-rp2     p2s    p2     100
+rp2     p2src  p2     100
 rp2d    p2ds   p2d    100
+rp2s    p2ssrc p2s    100
 rrst    rsts   int_rst 100
 
 * d = -4 in the cycle at 2560 ns, then d = +4 at 3560 ns
@@ -65,7 +67,7 @@ rs7     sels   sel7   100
 * Device under test and its loads
 * ------------------------------------------------------------------------------
 xdut    vinp vinn vrefp vrefn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-+       p1 p1d p2 p2d int_rst v1p v1n vcmi ibias vdd 0 gincr_int1
++       p1 p1d p2 p2d p2s int_rst v1p v1n vcmi ibias vdd 0 gincr_int1
 * int2 sampling capacitor and summing network v1 capacitor, left on in p2
 cl2p    v1p    0      250f
 cl2n    v1n    0      250f

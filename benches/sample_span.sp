@@ -58,13 +58,15 @@ cinn    vinn   0      10p
 * ------------------------------------------------------------------------------
 vp1     p1s    0      pulse({vdd} 0 500n 1n 1n 499n 1000n)
 vp1d    p1ds   0      pulse({vdd} 0 503n 1n 1n 499n 1000n)
-vp2     p2s    0      pulse(0 {vdd} 1560n 1n 1n 439n 1000n)
+vp2     p2src  0      pulse(0 {vdd} 1560n 1n 1n 439n 1000n)
 vp2d    p2ds   0      pulse(0 {vdd} 1560n 1n 1n 442n 1000n)
+vp2s    p2ssrc 0      pulse(0 {vdd} 560n  1n 1n 439n 1000n)
 vrst    rsts   0      pulse({vdd} 0 530n 1n 1n 470n 1000n)
 rp1     p1s    p1     100
 rp1d    p1ds   p1d    100
-rp2     p2s    p2     100
+rp2     p2src  p2     100
 rp2d    p2ds   p2d    100
+rp2s    p2ssrc p2s    100
 rrst    rsts   int_rst 100
 
 * d = -4 for the transfer at 1560 ns, +4 at 2560 ns, then the value nearest
@@ -97,7 +99,7 @@ rs7     s7s    sel7   100
 * Device under test and its loads
 * ------------------------------------------------------------------------------
 xdut    vinp vinn vrefp vrefn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-+       p1 p1d p2 p2d int_rst v1p v1n vcmi ibias vdd 0 gincr_int1
++       p1 p1d p2 p2d p2s int_rst v1p v1n vcmi ibias vdd 0 gincr_int1
 cl2p    v1p    0      250f
 cl2n    v1n    0      250f
 clsp    v1p    0      800f

@@ -26,7 +26,7 @@ xclk   clk int_rst p1 p1d p1s strobe clkd p2 p2d p2s vdd vss gincr_clkgen
 * Loop filter
 * ------------------------------------------------------------------------------
 xint1  vinp vinn vrefp vrefn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-+      p1 p1d p2 p2d int_rst v1p v1n vcmi ib1 vdd vss gincr_int1
++      p1 p1d p2 p2d p2s int_rst v1p v1n vcmi ib1 vdd vss gincr_int1
 xint2  v1p v1n p1 p2 p2s int_rst v2p v2n vcmi ib2 vdd vss gincr_int2
 xsum   vinp vinn v1p v1n v2p v2n p1s p2s sump sumn vrefn_q vcmi vdd vss gincr_sum
 

@@ -3,13 +3,13 @@
 * ==============================================================================
 
 .subckt gincr_int1 vinp vinn vrefp vrefn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-+ p1 p1d p2 p2d int_rst v1p v1n vcmi ibias vdd vss
++ p1 p1d p2 p2d p2s int_rst v1p v1n vcmi ibias vdd vss
 
 * ------------------------------------------------------------------------------
 * Amplifier
 * ------------------------------------------------------------------------------
 * vgp feeds the inverting side for v1p, so the input pins are crossed.
-xota    vgn  vgp  v1p  v1n  cmfb cmfb p1 vcmi ibias vdd vss gincr_ota1
+xota    vgn  vgp  v1p  v1n  cmfb cmfb p1 p2s vcmi ibias vdd vss gincr_ota1
 
 * ------------------------------------------------------------------------------
 * Integrating capacitors and reset

@@ -10,7 +10,7 @@
 * state with both outputs high turns the input pair off and holds. A supply
 * ramp from zero reaches the wanted state, while an operating point may not.
 
-.subckt gincr_ota1 inp inn outp outn cmsense cmctl p1 vcmi ibias vdd vss
+.subckt gincr_ota1 inp inn outp outn cmsense cmctl p1 p2s vcmi ibias vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -56,31 +56,12 @@ xrzn    zn    n1n   vss  rppd w=0.5u l=22u
 * ------------------------------------------------------------------------------
 * Switched-capacitor CMFB
 * ------------------------------------------------------------------------------
-* The CMFB runs from p1 alone, through its own non-overlapping pair (pa, pb),
-* because p2 is gated off during the integrator reset and the common mode must
-* still be refreshed then.
+* The CMFB runs from p1 and p2s. p2s is the ungated copy of p2, so the common
+* mode is still refreshed while int_rst holds p2 low.
 xi1p    p1b   p1    vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
 xi1n    p1b   p1    vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xnap1   na1   p1b   vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1
-xnap2   qa    pb    na1  vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1
-xnan1   qa    p1b   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xnan2   qa    pb    vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xnbp1   nb1   p1    vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1
-xnbp2   qb    pa    nb1  vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1
-xnbn1   qb    p1    vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xnbn2   qb    pa    vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xia1p   qab   qa    vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
-xia1n   qab   qa    vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xia2p   pa    qab   vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
-xia2n   pa    qab   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xib1p   qbb   qb    vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
-xib1n   qbb   qb    vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xib2p   pb    qbb   vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
-xib2n   pb    qbb   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xiap    pab   pa    vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
-xian    pab   pa    vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xibp    pbb   pb    vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
-xibn    pbb   pb    vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xi2p    p2sb  p2s   vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
+xi2n    p2sb  p2s   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 xcsp    outp  cmsense cap_cmim w=8.16u  l=8.16u                ; 100 fF sense
 xcsn    outn  cmsense cap_cmim w=8.16u  l=8.16u
@@ -92,33 +73,33 @@ xcan    ran   rbn   cap_cmim w=11.55u l=11.55u
 xcbp2   rcp   rdp   cap_cmim w=11.55u l=11.55u
 xcbn2   rcn   rdn   cap_cmim w=11.55u l=11.55u
 
-* bank a: charge in pa, share in pb
-xsa1p   rap   pa    vcmi    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsa1n   ran   pa    vcmi    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsb1pn  rbp   pa    ibias   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsb1pp  rbp   pab   ibias   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsb1nn  rbn   pa    ibias   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsb1np  rbn   pab   ibias   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsa2p   rap   pb    outp    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsa2n   ran   pb    outn    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsb2pn  rbp   pb    cmsense vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsb2pp  rbp   pbb   cmsense vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsb2nn  rbn   pb    cmsense vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsb2np  rbn   pbb   cmsense vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+* bank a: charge in p1, share in p2s
+xsa1p   rap   p1    vcmi    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsa1n   ran   p1    vcmi    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsb1pn  rbp   p1    ibias   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsb1pp  rbp   p1b   ibias   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+xsb1nn  rbn   p1    ibias   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsb1np  rbn   p1b   ibias   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+xsa2p   rap   p2s   outp    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsa2n   ran   p2s   outn    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsb2pn  rbp   p2s   cmsense vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsb2pp  rbp   p2sb  cmsense vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+xsb2nn  rbn   p2s   cmsense vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsb2np  rbn   p2sb  cmsense vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* bank b: charge in pb, share in pa
-xsc2p   rcp   pb    vcmi    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsc2n   rcn   pb    vcmi    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsd2pn  rdp   pb    ibias   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsd2pp  rdp   pbb   ibias   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsd2nn  rdn   pb    ibias   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsd2np  rdn   pbb   ibias   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsc1p   rcp   pa    outp    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsc1n   rcn   pa    outn    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsd1pn  rdp   pa    cmsense vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsd1pp  rdp   pab   cmsense vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
-xsd1nn  rdn   pa    cmsense vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-xsd1np  rdn   pab   cmsense vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+* bank b: charge in p2s, share in p1
+xsc2p   rcp   p2s   vcmi    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsc2n   rcn   p2s   vcmi    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsd2pn  rdp   p2s   ibias   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsd2pp  rdp   p2sb  ibias   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+xsd2nn  rdn   p2s   ibias   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsd2np  rdn   p2sb  ibias   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+xsc1p   rcp   p1    outp    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsc1n   rcn   p1    outn    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsd1pn  rdp   p1    cmsense vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsd1pp  rdp   p1b   cmsense vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+xsd1nn  rdn   p1    cmsense vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsd1np  rdn   p1b   cmsense vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * An always-off device gives cmsense a DC path to vbp, so the operating point
 * at power-up starts the CMFB near its settled value. Its leakage is picoamps.
