@@ -1,18 +1,21 @@
 int1_noise: first integrator noise in its transfer configuration
 * ==============================================================================
-* int1_noise.sp  OTA1 input-referred noise PSD in p2
+* int1_noise.sp  Virtual-ground noise PSD of int1 in p2
 * ==============================================================================
 
 .include spice/gincr_ota1.sp
 
 * An estimate from .noise, since ngspice has no periodic noise analysis. The
 * amplifier is set up as in p2: the unit capacitors join the virtual ground
-* and their left plates sit on the reference source, which is the input of
-* the analysis. The switches are left out, because their noise is the 4kT/Cs
-* that benches/noise_post.py adds, and would otherwise count twice. The PSD is
-* referred to the differential input of the integrator (gain Cs/Cint).
-* The deck writes the PSD and the measured Cs into its run folder, and the
-* post script turns them into the conversion's input noise.
+* and their left plates sit on the reference source. The kept charge is
+* Cs (x - d Delta + v_g), so the PSD that counts is that of v(vgp, vgn) itself,
+* read as onoise. The input-referred PSD of v1 would divide by the
+* continuous-time gain Cs/Cint and count the amplifier about three times.
+* The switches are left out, because their noise is the 4kT/Cs that
+* benches/noise_post.py adds, and would otherwise count twice.
+* The input-referred PSD of v1 is written as well. Its 1/f^2 part is the
+* current noise at the virtual ground, which v(vgp, vgn) does not show
+* because the loop holds the virtual ground while the charge moves onto Cint.
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -82,8 +85,11 @@ xcm7    csn  0    cap_cmim w=12.91u l=12.91u
 ac lin 1 1meg 1meg
 let cs = mag(i(vcs)) / (2 * pi * 1e6)
 echo "$&cs" > int1_noise_cs.txt
-noise v(v1p, v1n) vsig dec 20 0.5 1g
+noise v(vgp, vgn) vsig dec 20 0.5 1g
 setplot noise1
-wrdata int1_noise_psd.txt inoise_spectrum
+wrdata int1_noise_psd.txt onoise_spectrum
+noise v(v1p, v1n) vsig dec 20 0.5 1g
+setplot noise3
+wrdata int1_noise_v1.txt inoise_spectrum
 .endc
 .end

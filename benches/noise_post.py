@@ -1,22 +1,20 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# noise_post.py  Conversion input noise from the int1 noise PSD
+# noise_post.py  Conversion input noise from the int1 noise PSDs
 # ==============================================================================
-"""Turn the input-referred PSD of int1_noise into the input noise of a
+"""Turn the virtual-ground PSD of int1_noise into the input noise of a
 conversion at N = 256 and N = 64.
 
 This is an estimate built from .noise, since ngspice has no periodic noise
-analysis. Each cycle takes one sample of the amplifier noise and of the
-switch kT/C noise. The white part of the PSD is folded into one sample
-variance, and each sample reaches the result with the weight of its cycle.
-The excess above the white floor below the clock rate is fitted on
-0.5 Hz .. 1 kHz as a/f^2 + b/f. The b/f part is flicker noise and is passed
-through the transfer function of the whole conversion from 0.5 Hz up. The
-a/f^2 part is white current noise at the virtual ground (gate leakage of the
-input pair), which .noise shows integrated on Cint as if it were an input
-voltage. In the circuit that charge is integrated for one cycle, so it is
-folded into the per-sample variance: a current density S_i gives S_i T / 2
-of charge per cycle, which is 2 pi^2 a T of input voltage.
+analysis. A cycle keeps the charge Cs (x - d Delta + v_g), so the amplifier's
+noise enters each sample as the differential virtual ground v_g at the end of
+phase 2. The wideband part of the v_g PSD is one sample's variance. The 1/f
+part of v_g is correlated from sample to sample and passes through the
+conversion's transfer function from 0.5 Hz up. Each sample also carries
+4kT/Cs of switch noise and the charge that the virtual ground's current
+noise puts on Cint in one cycle. That current shows as a/f^2 in the
+input-referred PSD of v1, where a current density S_i gives a = S_i/(2 pi Cs)^2
+and one cycle holds S_i T / 2 of charge, which is 2 pi^2 a T of input voltage.
 """
 
 import math
@@ -28,12 +26,16 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 F_CLOCK = 1e6
 F_LOW = 0.5
+F_FIT = 1e3
 
 
+# ------------------------------------------------------------------------------
+# Conversion weights
+# ------------------------------------------------------------------------------
 def weights(n):
-    """Weights W(k) = N - k - 1 of codes k = 1 .. N-2, and their sum M."""
+    """Weights W(k) = N - 1 - k of cycles k = 1 .. N-2, and M = (N-1)(N-2)/2."""
     k = np.arange(1, n - 1)
-    w = (n - k - 1).astype(float)
+    w = (n - 1 - k).astype(float)
     m = (n - 1) * (n - 2) / 2.0
     return w, m
 
@@ -51,46 +53,40 @@ def transfer_power(freq, n):
     return out
 
 
-def log_interp(f_new, f, y):
-    return np.exp(np.interp(np.log(f_new), np.log(f), np.log(y)))
-
-
-def conversion_noise(freq, psd, temp_c, cs, n):
-    """Input noise (V rms) of one conversion of N cycles.
-
-    freq, psd: input-referred one-sided PSD (V^2/Hz) of the integrator.
-    temp_c: temperature in C. cs: sampling capacitance per side (F).
-    Returns (total, amplifier white, kT/C, virtual-ground current, flicker),
-    each in V rms.
-    """
+# ------------------------------------------------------------------------------
+# PSD parts
+# ------------------------------------------------------------------------------
+def check_psd(freq, psd, name):
     freq = np.asarray(freq, float)
     psd = np.asarray(psd, float)
     if freq.ndim != 1 or freq.shape != psd.shape or len(freq) < 2:
-        raise ValueError("PSD table is malformed")
+        raise ValueError(f"{name} PSD table is malformed")
     if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(psd))):
-        raise ValueError("PSD table holds non-finite values")
+        raise ValueError(f"{name} PSD table holds non-finite values")
     if np.any(np.diff(freq) <= 0) or freq[0] > F_LOW or freq[-1] < 10 * F_CLOCK:
-        raise ValueError("PSD must rise in frequency and span 0.5 Hz to 10 MHz")
-    if np.any(psd <= 0) or cs <= 0:
-        raise ValueError("PSD and Cs must be positive")
+        raise ValueError(f"{name} PSD must rise in frequency and span 0.5 Hz to 10 MHz")
+    if np.any(psd <= 0):
+        raise ValueError(f"{name} PSD must be positive")
+    return freq, psd
 
-    w, m = weights(n)
-    gain_white = float(np.sum(w ** 2)) / m ** 2
 
-    # white floor, taken at half the clock rate
-    floor = float(log_interp(np.array([F_CLOCK / 2]), freq, psd)[0])
+def floor_at_half_clock(freq, psd):
+    return float(np.exp(np.interp(math.log(F_CLOCK / 2), np.log(freq), np.log(psd))))
 
-    # sampled variance of the wideband part: floor up to fclk/2, PSD above
+
+def wideband_variance(freq, psd):
+    """Sampled variance of the white part: the floor up to fclk/2, the PSD above."""
+    floor = floor_at_half_clock(freq, psd)
     above = freq >= F_CLOCK / 2
     f_hi = np.concatenate(([F_CLOCK / 2], freq[above]))
     s_hi = np.concatenate(([floor], psd[above]))
-    var_white = floor * F_CLOCK / 2 + float(np.trapezoid(s_hi, f_hi))
+    return floor * F_CLOCK / 2 + float(np.trapezoid(s_hi, f_hi))
 
-    # kT/C of sampling and transfer, differential
-    var_ktc = 4 * BOLTZMANN * (temp_c + 273.15) / cs
 
-    # excess over the floor, fitted as a/f^2 + b/f by relative least squares
-    band = (freq >= F_LOW) & (freq <= 1e3)
+def fit_excess(freq, psd):
+    """Fit the excess over the floor on 0.5 Hz .. 1 kHz as a/f^2 + b/f."""
+    floor = floor_at_half_clock(freq, psd)
+    band = (freq >= F_LOW) & (freq <= F_FIT)
     if np.count_nonzero(band) < 3:
         raise ValueError("PSD has too few points between 0.5 Hz and 1 kHz")
     fb = freq[band]
@@ -99,21 +95,56 @@ def conversion_noise(freq, psd, temp_c, cs, n):
     basis = np.column_stack((1 / fb ** 2, 1 / fb)) / scale[:, None]
     coeff, _, _, _ = np.linalg.lstsq(basis, excess / scale, rcond=None)
     a, b = (max(float(c), 0.0) for c in coeff)
+    return a, b
 
-    # current noise at the virtual ground, one independent charge a cycle
+
+# ------------------------------------------------------------------------------
+# Conversion noise
+# ------------------------------------------------------------------------------
+def conversion_noise(vg, v1, temp_c, cs, n):
+    """Input noise (V rms) of one conversion of N cycles, with its parts.
+
+    vg: (freq, PSD) of the differential virtual ground in phase 2 (V^2/Hz).
+    v1: (freq, PSD) of v1 referred to the input, for the current noise.
+    temp_c: temperature in C. cs: sampling capacitance per side (F).
+    Returns a dict of V rms values (total, wideband, ktc, current, flicker)
+    and the flicker density of v_g at 1 Hz (flicker_1hz, V/sqrt(Hz)).
+    """
+    freq_g, psd_g = check_psd(*vg, "v_g")
+    freq_1, psd_1 = check_psd(*v1, "v1")
+    if not cs > 0:
+        raise ValueError("Cs must be positive")
+
+    w, m = weights(n)
+    gain_white = float(np.sum(w ** 2)) / m ** 2
+
+    var_wide = wideband_variance(freq_g, psd_g)
+    var_ktc = 4 * BOLTZMANN * (temp_c + 273.15) / cs
+    a, _ = fit_excess(freq_1, psd_1)
     var_current = 2 * math.pi ** 2 * a / F_CLOCK
 
-    # flicker through the conversion's transfer function
+    # flicker of v_g through the conversion
+    _, b = fit_excess(freq_g, psd_g)
     grid = np.geomspace(F_LOW, F_CLOCK / 2, 60000)
     var_flicker = float(np.trapezoid(b / grid * transfer_power(grid, n), grid))
 
-    total = math.sqrt((var_white + var_ktc + var_current) * gain_white + var_flicker)
-    return (total, math.sqrt(var_white * gain_white), math.sqrt(var_ktc * gain_white),
-            math.sqrt(var_current * gain_white), math.sqrt(var_flicker))
+    parts = {
+        "wideband": var_wide * gain_white,
+        "ktc": var_ktc * gain_white,
+        "current": var_current * gain_white,
+        "flicker": var_flicker,
+    }
+    result = {name: math.sqrt(value) for name, value in parts.items()}
+    result["total"] = math.sqrt(sum(parts.values()))
+    result["flicker_1hz"] = math.sqrt(b)
+    return result
 
 
+# ------------------------------------------------------------------------------
+# Run folder
+# ------------------------------------------------------------------------------
 def read_psd(path):
-    """Read the wrdata table: frequency and noise density (V/sqrt(Hz))."""
+    """Read a wrdata table: frequency and noise density (V/sqrt(Hz))."""
     table = np.loadtxt(path, ndmin=2)
     if table.shape[1] < 2:
         raise ValueError(f"{path}: expected two columns")
@@ -127,20 +158,22 @@ def main():
         print("noise_post: SIGNOFF_DIR and SIGNOFF_TEMP must be set", file=sys.stderr)
         return 2
     try:
-        freq, psd = read_psd(os.path.join(folder, "int1_noise_psd.txt"))
+        vg = read_psd(os.path.join(folder, "int1_noise_psd.txt"))
+        v1 = read_psd(os.path.join(folder, "int1_noise_v1.txt"))
         with open(os.path.join(folder, "int1_noise_cs.txt")) as handle:
             cs = float(handle.read().split()[0])
-        results = {n: conversion_noise(freq, psd, float(temp), cs, n) for n in (256, 64)}
+        results = {n: conversion_noise(vg, v1, float(temp), cs, n) for n in (256, 64)}
     except (OSError, ValueError, IndexError) as error:
         print(f"noise_post: {error}", file=sys.stderr)
         return 1
 
     print(f"noise_post: estimate from .noise plus kT/C, Cs {cs * 1e12:.4f} pF, {float(temp):g} C")
-    for n, (total, white, ktc, current, flicker) in results.items():
-        print(f"noise_post: N {n}: amplifier {white * 1e6:.2f} uV, kT/C {ktc * 1e6:.2f} uV, "
-              f"gate current {current * 1e6:.2f} uV, flicker {flicker * 1e6:.2f} uV")
-    print(f"vn256_uv = {results[256][0] * 1e6:.3f}")
-    print(f"vn64_uv = {results[64][0] * 1e6:.3f}")
+    print(f"flicker_1hz_uv = {results[256]['flicker_1hz'] * 1e6:.3f}")
+    for n, parts in results.items():
+        for name in ("flicker", "wideband", "ktc", "current"):
+            print(f"vn{n}_{name}_uv = {parts[name] * 1e6:.3f}")
+    print(f"vn256_uv = {results[256]['total'] * 1e6:.3f}")
+    print(f"vn64_uv = {results[64]['total'] * 1e6:.3f}")
     return 0
 
 

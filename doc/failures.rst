@@ -77,6 +77,17 @@ was made. Figures name the bench that showed them.
    which is not enough, and white noise plus kT/C alone is 17.2 uV. The rows
    stay unmet until the first integrator is chopped.
 
+2.8 Noise estimate counted the amplifier about three times
+   int1_noise referred the noise of v1 in p2 to the input through the
+   continuous-time gain Cs/Cint, which multiplies the amplifier's noise by
+   (Cs + Cint + Cp)/Cs. The kept charge is Cs (x - d Delta + v_g), so the
+   bench now reads the PSD of v(vgp, vgn) as onoise, and noise_post.py
+   weights its 1/f part through the conversion. The first landing's int1 then
+   gives 19.5 uV at N = 256 and 26.8 uV at N = 64 at tt (16.9 uV of it
+   flicker), against 54.2 and 65.5 uV before. The script's tests now check
+   a white PSD against the known per-sample weights and a 1/f PSD against a
+   time-domain sum of its autocorrelation.
+
 3. Second integrator and quantizer
 ==================================
 
