@@ -37,8 +37,11 @@ cinn    vinn   0      100p
 * ------------------------------------------------------------------------------
 * Phases and selection, 1 ns edges through 100 ohm
 * ------------------------------------------------------------------------------
-vp1     p1s    0      pulse({vdd} 0 500n 1n 1n 499n 1000n)
-vp1d    p1ds   0      pulse({vdd} 0 503n 1n 1n 499n 1000n)
+* p1 rises 4 ns after p2d falls and p1d 3 ns after p1, as from the clock
+* generator. With these edges together, single mismatch samples stopped with a
+* timestep too small at vrefp.
+vp1     p1s    0      pulse(0 {vdd} 8n   1n 1n 491n 1000n)
+vp1d    p1ds   0      pulse(0 {vdd} 11n  1n 1n 491n 1000n)
 vp2     p2src  0      pulse(0 {vdd} 560n  1n 1n 439n 1000n)
 vp2d    p2ds   0      pulse(0 {vdd} 560n  1n 1n 442n 1000n)
 vp2s    p2ssrc 0      pulse(0 {vdd} 560n  1n 1n 439n 1000n)

@@ -39,8 +39,8 @@ cinn    vinn   0      100p
 * ------------------------------------------------------------------------------
 * Reset is held for three cycles to let the CMFB settle, with no transfer in
 * those cycles. The first transfer is at 2560 ns.
-vp1     p1s    0      pulse({vdd} 0 500n 1n 1n 499n 1000n)
-vp1d    p1ds   0      pulse({vdd} 0 503n 1n 1n 499n 1000n)
+vp1     p1s    0      pulse(0 {vdd} 8n   1n 1n 491n 1000n)
+vp1d    p1ds   0      pulse(0 {vdd} 11n  1n 1n 491n 1000n)
 vp2     p2src  0      pulse(0 {vdd} 2560n 1n 1n 439n 1000n)
 vp2d    p2ds   0      pulse(0 {vdd} 2560n 1n 1n 442n 1000n)
 vp2s    p2ssrc 0      pulse(0 {vdd} 560n  1n 1n 439n 1000n)

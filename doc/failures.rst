@@ -88,6 +88,41 @@ was made. Figures name the bench that showed them.
    a white PSD against the known per-sample weights and a 1/f PSD against a
    time-domain sum of its autocorrelation.
 
+2.9 Larger input pair cost phase margin
+   A 100u/3u pair with 4u/8u loads cut the flicker at v_g to 2.49 uV/sqrt(Hz)
+   at 1 Hz at ff_hot, but int1_loop fell to 36.9 degrees at ff_hot in the
+   reset configuration. The pair's 1.85 pF of gate capacitance loads the
+   output through Cint and the reset switch, and the longer loads dropped the
+   output-stage current to 15.7 uA. A 200u/1u pair stays in weak inversion
+   with about 0.7 pF, and the output devices were widened from 8u to 10u.
+   With the sizes of 2.10 and 2.11 the flicker at v_g is 2.57 uV/sqrt(Hz) at
+   1 Hz at ff_hot, 5.6 times less power than the 6.09 of the first landing,
+   and int1_noise gives 12.5 uV at N = 256 and 21.9 uV at N = 64 there.
+
+2.10 Slow doublet from the nulling resistor
+   With a 200u/1.5u pair, raising Rz to l=25.5u with Cc = 4 pF restored the
+   margin of the reset configurations (65 degrees at ff_hot), but the zero
+   fell below the loop's unity gain and int1_settle gave 361 ns at ss_cold,
+   with a tail of about 60 ns. Rz is now l=23.5u with Cc = 3.5 pF.
+
+2.11 Slow first-stage common mode with the larger loads
+   The 4u/8u common-mode loads have four times the gate area on cm1, and
+   with the 45u triode devices the first-stage common mode recovered slowly
+   after each transfer. int1_settle gave 307 ns at ff_hot, and 189 ns once the
+   triode devices were shortened to 15u, which also raised the margin in
+   int1_loop by about 2 degrees.
+
+2.12 Timestep too small in the offset bench at the phase edges
+   int1_offset with 30 mismatch samples stopped at vrefp in 2 samples at
+   ff_hot with the first-landing sizes and in 1 sample at tt with the new
+   ones, each at the start of a cycle. The bench raised p1 and p1d at the
+   instants that p2 and p2d fell, so the reference and bootstrapped input
+   switches changed together, which the clock generator never does. With p1
+   and p1d both moved to 5 ns another sample at tt stopped at 2.00528 us. p1
+   now rises 4 ns after p2d falls and p1d 3 ns after p1, as from the clock
+   generator, in int1_offset, int1_settle and sample_span, and both samples
+   then finish (0.21 and 0.24 mV).
+
 3. Second integrator and quantizer
 ==================================
 

@@ -18,40 +18,49 @@
 xmb     ibias ibias vdd  vdd  sg13_lv_pmos w=2u   l=1u   ng=1  ; 5 uA from ibias
 xcbp    vdd   ibias cap_cmim w=18.26u l=18.26u                  ; 500 fF, holds vbp against CMFB kicks
 xmbp    vbn   ibias vdd  vdd  sg13_lv_pmos w=2u   l=1u   ng=1  ; 5 uA
-xmbn    vbn   vbn   vss  vss  sg13_lv_nmos w=2u   l=4u   ng=1  ; replica of the first-stage load
+xmbn    vbn   vbn   vss  vss  sg13_lv_nmos w=4u   l=8u   ng=1  ; replica of the first-stage load
 xcbn    vbn   vss   cap_cmim w=18.26u l=18.26u                  ; 500 fF
 
 * ------------------------------------------------------------------------------
 * Input stage
 * ------------------------------------------------------------------------------
-xm0     tail  ibias vdd  vdd  sg13_lv_pmos w=8u   l=1u   ng=2  ; 20 uA, Vsd 0.28 V at ss_cold
-xm1     n1p   inp   tail vdd  sg13_lv_pmos w=40u  l=1u   ng=8  ; weak inversion, 0.5 mV pair sigma
-xm2     n1n   inn   tail vdd  sg13_lv_pmos w=40u  l=1u   ng=8
-xm3     n1p   vbn   vss  vss  sg13_lv_nmos w=2u   l=4u   ng=1  ; 5 uA, low gm against noise and offset
-xm4     n1n   vbn   vss  vss  sg13_lv_nmos w=2u   l=4u   ng=1
+xm0     tail  ibias vdd  vdd  sg13_lv_pmos w=8u   l=1u   ng=2  ; 20 uA, Vsd 0.33 V at ss_cold
+* Pair and loads are sized by their flicker noise at v_g. The pair is wide and
+* short, so it stays in weak inversion with little gate capacitance, which
+* loads the output through Cint and lowers beta.
+xm1     n1p   inp   tail vdd  sg13_lv_pmos w=200u l=1u   ng=20 ; weak inversion
+xm2     n1n   inn   tail vdd  sg13_lv_pmos w=200u l=1u   ng=20
+xm3     n1p   vbn   vss  vss  sg13_lv_nmos w=4u   l=8u   ng=1  ; 5 uA, low gm against noise and offset
+xm4     n1n   vbn   vss  vss  sg13_lv_nmos w=4u   l=8u   ng=1
 * The other 5 uA of each side flows in devices whose gate follows the
 * first-stage common mode through long triode devices. Half the load on this
 * path keeps the first-stage common mode insensitive to the tail current.
-xm3c    n1p   cm1   vss  vss  sg13_lv_nmos w=2u   l=4u   ng=1
-xm4c    n1n   cm1   vss  vss  sg13_lv_nmos w=2u   l=4u   ng=1
-xmr1    n1p   vdd   cm1  vss  sg13_lv_nmos w=0.15u l=45u ng=1
-xmr2    n1n   vdd   cm1  vss  sg13_lv_nmos w=0.15u l=45u ng=1
+* The triode devices are 15u rather than 45u long, because the load gates on
+* cm1 are large and a slow first-stage common mode shows as a slow tail in
+* the settling.
+xm3c    n1p   cm1   vss  vss  sg13_lv_nmos w=4u   l=8u   ng=1
+xm4c    n1n   cm1   vss  vss  sg13_lv_nmos w=4u   l=8u   ng=1
+xmr1    n1p   vdd   cm1  vss  sg13_lv_nmos w=0.15u l=15u ng=1
+xmr2    n1n   vdd   cm1  vss  sg13_lv_nmos w=0.15u l=15u ng=1
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-xm6p    outp  n1p   vss  vss  sg13_lv_nmos w=8u   l=4u   ng=2  ; 4x the load density, 20 uA
-xm6n    outn  n1n   vss  vss  sg13_lv_nmos w=8u   l=4u   ng=2
+xm6p    outp  n1p   vss  vss  sg13_lv_nmos w=10u  l=4u   ng=2  ; 19 to 21 uA over the corners
+xm6n    outn  n1n   vss  vss  sg13_lv_nmos w=10u  l=4u   ng=2
 xm7p    outp  cmctl vdd  vdd  sg13_lv_pmos w=16u  l=2u   ng=2  ; set by the CMFB
 xm7n    outn  cmctl vdd  vdd  sg13_lv_pmos w=16u  l=2u   ng=2
 
 * ------------------------------------------------------------------------------
 * Miller compensation
 * ------------------------------------------------------------------------------
-xccp    outp  zp    cap_cmim w=44.72u l=44.72u                  ; 3 pF, sets kT/C of the OTA
-xccn    outn  zn    cap_cmim w=44.72u l=44.72u
-xrzp    zp    n1p   vss  rppd w=0.5u l=22u                     ; about 2/gm6, zero in the left half plane
-xrzn    zn    n1n   vss  rppd w=0.5u l=22u
+xccp    outp  zp    cap_cmim w=48.3u  l=48.3u                   ; 3.5 pF, sets kT/C of the OTA
+xccn    outn  zn    cap_cmim w=48.3u  l=48.3u
+* Rz is not raised further for the margin of the reset configurations. The
+* zero then falls below the loop's unity gain and leaves a slow doublet in the
+* settling (l=25.5u with 4 pF gave 361 ns in int1_settle at ss_cold).
+xrzp    zp    n1p   vss  rppd w=0.5u l=23.5u                   ; about 2/gm6, zero in the left half plane
+xrzn    zn    n1n   vss  rppd w=0.5u l=23.5u
 
 * ------------------------------------------------------------------------------
 * Switched-capacitor CMFB
