@@ -34,6 +34,12 @@ xbootp  vinp p1d  gbp  vdd  vss gincr_boot
 xbootn  vinn p1d  gbn  vdd  vss gincr_boot
 
 * ------------------------------------------------------------------------------
+* Reference switch phase complement, shared by the eight element drivers
+* ------------------------------------------------------------------------------
+xcp     p2d_n p2d vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xcn     p2d_n p2d vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
 * Unit elements
 * ------------------------------------------------------------------------------
 * Each element: p and n unit capacitors, bootstrapped input switches, and
@@ -48,7 +54,7 @@ xrpp0   lp0  hp0  vrefp vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xrnp0   lp0  lo0  vrefn vss sg13_lv_nmos w=1u   l=0.13u ng=1
 xrpn0   ln0  hn0  vrefp vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xrnn0   ln0  hi0  vrefn vss sg13_lv_nmos w=1u   l=0.13u ng=1
-xdrv0   sel0 p2d  p2d_n hp0 hi0 hn0 lo0 vdd vss gincr_int1_drv_complement
+xdrv0   sel0 p2d  p2d_n hp0 hi0 hn0 lo0 vdd vss gincr_int1_drv
 
 * element 1
 xcup1   rpp  lp1  cap_cmim w=12.91u l=12.91u mm_ok=1       ; 250 fF unit
@@ -180,11 +186,3 @@ xbn2    lo   p2d_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbip    hn   lo   vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xbin    hn   lo   vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends gincr_int1_drv
-
-* Element 0 also drives the complement of p2d for all eight, which saves each
-* element the inverter of sel.
-.subckt gincr_int1_drv_complement sel p2d p2d_n hp hi hn lo vdd vss
-xcp     p2d_n p2d vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xcn     p2d_n p2d vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
-xdrv    sel  p2d  p2d_n hp hi hn lo vdd vss gincr_int1_drv
-.ends gincr_int1_drv_complement
