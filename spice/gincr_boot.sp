@@ -6,7 +6,13 @@
 * wiring), the larger of the two users. The 400 fF boost capacitor then keeps
 * the pass gate about 0.9 vdd above the input.
 
-.subckt gincr_boot in on gate vdd vss
+* ctl and top close a regenerative loop at turn-on, and bot carries the boost
+* capacitor's bottom plate. They are ports so that the block placing the
+* driver carries their wiring capacitance: a schematic parent as estimated
+* loads, a drawn parent from its extraction. Without it the loop has no time
+* constant and the transient step collapses.
+
+.subckt gincr_boot in on gate ctl top bot vdd vss
 
 * ------------------------------------------------------------------------------
 * Local inverter
@@ -38,16 +44,5 @@ xm_ctlp ctl  gate top  top  sg13_lv_pmos w=0.3u  l=0.5u  ng=1
 * Cascode at vdd keeps the boosted gate from putting more than vdd across a gate.
 xm_casc gate vdd  mid  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
 xm_off  mid  onb  vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-* ctl and top close a regenerative loop at turn-on. Without their wiring
-* capacitance the loop has no time constant and the transient step collapses.
-cw_ctl  ctl  vss 2f
-cw_top  top  vss 3f
-cw_bot  bot  vss 3f
-cw_mid  mid  vss 1f
-cw_onb  onb  vss 1f
 
 .ends gincr_boot

@@ -30,8 +30,8 @@ xsvgn   rpn  p2   vgn  vss sg13_lv_nmos w=4u   l=0.13u ng=2
 * ------------------------------------------------------------------------------
 * Input switch gate drivers
 * ------------------------------------------------------------------------------
-xbootp  vinp p1d  gbp  vdd  vss gincr_boot
-xbootn  vinn p1d  gbn  vdd  vss gincr_boot
+xbootp  vinp p1d  gbp  ctlp topp botp vdd vss gincr_boot
+xbootn  vinn p1d  gbn  ctln topn botn vdd vss gincr_boot
 
 * ------------------------------------------------------------------------------
 * Reference switch phase complement, shared by the eight element drivers
@@ -144,6 +144,12 @@ cw_rpp  rpp  vss 40f
 cw_rpn  rpn  vss 40f
 cw_gbp  gbp  vss 10f
 cw_gbn  gbn  vss 10f
+cw_ctlp ctlp vss 2f
+cw_ctln ctln vss 2f
+cw_topp topp vss 3f
+cw_topn topn vss 3f
+cw_botp botp vss 3f
+cw_botn botn vss 3f
 cw_lp0  lp0  vss 3f
 cw_ln0  ln0  vss 3f
 cw_lp1  lp1  vss 3f

@@ -27,8 +27,8 @@ xc2n2  sumn  l2n   cap_cmim w=11.5u l=11.5u mm_ok=1
 * ------------------------------------------------------------------------------
 * Input switches in p1s
 * ------------------------------------------------------------------------------
-xbtp   vinp  p1s   gxp   vdd   vss   gincr_boot
-xbtn   vinn  p1s   gxn   vdd   vss   gincr_boot
+xbtp   vinp  p1s   gxp   ctlxp topxp botxp vdd vss gincr_boot
+xbtn   vinn  p1s   gxn   ctlxn topxn botxn vdd vss gincr_boot
 xsxp   lxp   gxp   vinp  vss   sg13_lv_nmos w=1u    l=0.13u ng=1  ; bootstrapped, vin 0.4 to 0.8 V
 xsxn   lxn   gxn   vinn  vss   sg13_lv_nmos w=1u    l=0.13u ng=1
 xs1p   l1p   p1s   v1p   vss   sg13_lv_nmos w=2u    l=0.13u ng=1  ; 800 fF in 3 ns
@@ -63,5 +63,11 @@ cw_l1p  l1p  0     5f
 cw_l1n  l1n  0     5f
 cw_l2p  l2p  0     5f
 cw_l2n  l2n  0     5f
+cw_ctlxp ctlxp 0   2f
+cw_ctlxn ctlxn 0   2f
+cw_topxp topxp 0   3f
+cw_topxn topxn 0   3f
+cw_botxp botxp 0   3f
+cw_botxn botxn 0   3f
 
 .ends gincr_sum
