@@ -89,6 +89,52 @@ was made. Figures name the bench that showed them.
    which is not enough, and white noise plus kT/C alone is 17.2 uV. The rows
    stay unmet until the first integrator is chopped.
 
+2.8 Noise estimate counted the amplifier about three times
+   int1_noise referred the noise of v1 in p2 to the input through the
+   continuous-time gain Cs/Cint, which multiplies the amplifier's noise by
+   (Cs + Cint + Cp)/Cs. The kept charge is Cs (x - d Delta + v_g), so the
+   bench now reads the PSD of v(vgp, vgn) as onoise, and noise_post.py
+   weights its 1/f part through the conversion. The first landing's int1 then
+   gives 19.5 uV at N = 256 and 26.8 uV at N = 64 at tt (16.9 uV of it
+   flicker), against 54.2 and 65.5 uV before. The script's tests now check
+   a white PSD against the known per-sample weights and a 1/f PSD against a
+   time-domain sum of its autocorrelation.
+
+2.9 Larger input pair cost phase margin
+   A 100u/3u pair with 4u/8u loads cut the flicker at v_g to 2.49 uV/sqrt(Hz)
+   at 1 Hz at ff_hot, but int1_loop fell to 36.9 degrees at ff_hot in the
+   reset configuration. The pair's 1.85 pF of gate capacitance loads the
+   output through Cint and the reset switch, and the longer loads dropped the
+   output-stage current to 15.7 uA. A 200u/1u pair stays in weak inversion
+   with about 0.7 pF, and the output devices were widened from 8u to 10u.
+   With the sizes of 2.10 and 2.11 the flicker at v_g is 2.57 uV/sqrt(Hz) at
+   1 Hz at ff_hot, 5.6 times less power than the 6.09 of the first landing,
+   and int1_noise gives 12.5 uV at N = 256 and 21.9 uV at N = 64 there.
+
+2.10 Slow doublet from the nulling resistor
+   With a 200u/1.5u pair, raising Rz to l=25.5u with Cc = 4 pF restored the
+   margin of the reset configurations (65 degrees at ff_hot), but the zero
+   fell below the loop's unity gain and int1_settle gave 361 ns at ss_cold,
+   with a tail of about 60 ns. Rz is now l=23.5u with Cc = 3.5 pF.
+
+2.11 Slow first-stage common mode with the larger loads
+   The 4u/8u common-mode loads have four times the gate area on cm1, and
+   with the 45u triode devices the first-stage common mode recovered slowly
+   after each transfer. int1_settle gave 307 ns at ff_hot, and 189 ns once the
+   triode devices were shortened to 15u, which also raised the margin in
+   int1_loop by about 2 degrees.
+
+2.12 Timestep too small in the offset bench at the phase edges
+   int1_offset with 30 mismatch samples stopped at vrefp in 2 samples at
+   ff_hot with the first-landing sizes and in 1 sample at tt with the new
+   ones, each at the start of a cycle. The bench raised p1 and p1d at the
+   instants that p2 and p2d fell, so the reference and bootstrapped input
+   switches changed together, which the clock generator never does. With p1
+   and p1d both moved to 5 ns another sample at tt stopped at 2.00528 us. p1
+   now rises 4 ns after p2d falls and p1d 3 ns after p1, as from the clock
+   generator, in int1_offset, int1_settle and sample_span, and both samples
+   then finish (0.21 and 0.24 mV).
+
 3. Second integrator and quantizer
 ==================================
 
@@ -143,6 +189,51 @@ was made. Figures name the bench that showed them.
    decisions do not reach the shared summing nodes. All eight thresholds are
    then within 0.05 Delta of their targets at tt, ss_cold and ff_hot
    (quant). The isolation capacitors lower the summing gain to 0.075.
+
+3.10 Comparator decided against its input
+   The lean comparator first set its output latch through one NMOS on lp and
+   one on ln, with drains at out and qb. It then decided against its last
+   decision in every cycle, even with 10 mV in (comp at tt). The strobe edge
+   swings lp and ln by about 1 V of common mode (dp and dn to -0.9 V), and
+   the gate capacitance of the two NMOS differed with the voltage on their
+   drains, so the load followed the state held, as in 3.4. lp and ln now
+   each drive one equal inverter, and the latch takes its PMOS supplies from
+   the inverter outputs. The comparator has 21 MOS for it.
+
+3.11 Output latch stopped halfway
+   With the latch PMOS wells at vdd, the node whose supply fell stopped at
+   0.62 V, close to the other side's trip point, and the decision took
+   7.1 ns at ss_cold (comp). The PMOS wells are now tied to their sources,
+   the PMOS are 1 um wide and the NMOS 1 um long, which gives 5.5 ns.
+
+3.12 Timestep too small in the quantizer at the strobe edge, still open
+   quant at tt stopped at 16.9 us, at a strobe rise, with trouble at node
+   vcmi. The strobe inverters turned all eight tails on within 0.3 ns. A
+   0.3 um by 0.5 um NMOS in each strobe inverter spreads the edge over about
+   0.5 ns, and quant then runs through at tt and ff_hot. It stops the same
+   way at ss_cold at 19.4 us, and in 3 of 30 mismatch samples at tt, so the
+   cause is still open. The channel charge of the long input devices pulls
+   dp and dn to about -0.9 V at the strobe edge (comp at tt), which is the
+   first place to look.
+
+3.13 Quantizer without gate isolation
+   With the common reset, quant was run at tt and ss_cold with every
+   comparator gate straight on the summing nodes and the taps, and with the
+   ladder set for the summing gain of 0.135 that the common mode then gave
+   (0.390 V). Every threshold lay more than 0.35 Delta beyond its target,
+   the end of the search. The cause was not measured. The strobe kick on the
+   summing nodes, which the isolation spreads alike over the four gates of
+   each comparator, is the likely one, so the isolation stays.
+
+3.14 Quantizer thresholds under mismatch, still open
+   quant with 30 fixed-seed mismatch samples at tt puts at least one
+   threshold of every finished sample 0.35 Delta or more from its target,
+   the end of the search, against 0.05 Delta without mismatch. Many single
+   thresholds also sit at 0.35 Delta, which points to an offset of several
+   mV at the comparator, well above the 1.6 mV of its two input pairs. The
+   minimum-size latch devices, whose offset the short integration of the
+   core does not divide down, are the first suspect. The search range has to
+   grow before the spread can be measured.
 
 4. Integration
 ==============

@@ -3,13 +3,13 @@
 * ==============================================================================
 
 .subckt gincr_int1 vinp vinn vrefp vrefn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-+ p1 p1d p2 p2d int_rst v1p v1n vcmi ibias vdd vss
++ p1 p1d p2 p2d p2s int_rst v1p v1n vcmi ibias vdd vss
 
 * ------------------------------------------------------------------------------
 * Amplifier
 * ------------------------------------------------------------------------------
 * vgp feeds the inverting side for v1p, so the input pins are crossed.
-xota    vgn  vgp  v1p  v1n  cmfb cmfb p1 vcmi ibias vdd vss gincr_ota1
+xota    vgn  vgp  v1p  v1n  cmfb cmfb p1 p2s vcmi ibias vdd vss gincr_ota1
 
 * ------------------------------------------------------------------------------
 * Integrating capacitors and reset
@@ -61,8 +61,14 @@ xsvgn   rpn  p2   vgn  vss sg13_lv_nmos w=4u   l=0.13u ng=2
 * ------------------------------------------------------------------------------
 * Input switch gate drivers
 * ------------------------------------------------------------------------------
-xbootp  vinp p1d  gbp  vdd  vss gincr_boot
-xbootn  vinn p1d  gbn  vdd  vss gincr_boot
+xbootp  vinp p1d  gbp  ctlp topp botp vdd vss gincr_boot
+xbootn  vinn p1d  gbn  ctln topn botn vdd vss gincr_boot
+
+* ------------------------------------------------------------------------------
+* Reference switch phase complement, shared by the eight element drivers
+* ------------------------------------------------------------------------------
+xcp     p2d_n p2d vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+xcn     p2d_n p2d vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Unit elements
@@ -79,7 +85,7 @@ xrpp0   lp0  hp0  vrefp vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xrnp0   lp0  lo0  vrefn vss sg13_lv_nmos w=1u   l=0.13u ng=1
 xrpn0   ln0  hn0  vrefp vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xrnn0   ln0  hi0  vrefn vss sg13_lv_nmos w=1u   l=0.13u ng=1
-xdrv0   sel0 p2d  p2d_n hp0 hi0 hn0 lo0 vdd vss gincr_int1_drv_complement
+xdrv0   sel0 p2d  p2d_n hp0 hi0 hn0 lo0 vdd vss gincr_int1_drv
 
 * element 1
 xcup1   rpp  lp1  cap_cmim w=12.91u l=12.91u mm_ok=1       ; 250 fF unit
@@ -169,6 +175,12 @@ cw_rpp  rpp  vss 40f
 cw_rpn  rpn  vss 40f
 cw_gbp  gbp  vss 10f
 cw_gbn  gbn  vss 10f
+cw_ctlp ctlp vss 2f
+cw_ctln ctln vss 2f
+cw_topp topp vss 3f
+cw_topn topn vss 3f
+cw_botp botp vss 3f
+cw_botn botn vss 3f
 cw_lp0  lp0  vss 3f
 cw_ln0  ln0  vss 3f
 cw_lp1  lp1  vss 3f
@@ -211,11 +223,3 @@ xbn2    lo   p2d_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xbip    hn   lo   vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xbin    hn   lo   vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends gincr_int1_drv
-
-* Element 0 also drives the complement of p2d for all eight, which saves each
-* element the inverter of sel.
-.subckt gincr_int1_drv_complement sel p2d p2d_n hp hi hn lo vdd vss
-xcp     p2d_n p2d vdd  vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xcn     p2d_n p2d vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
-xdrv    sel  p2d  p2d_n hp hi hn lo vdd vss gincr_int1_drv
-.ends gincr_int1_drv_complement
