@@ -5,9 +5,10 @@
 # ------------------------------------------------------------------------------
 # Unit roles
 # ------------------------------------------------------------------------------
-# 10 x 8 units, the outer ring dummies. Core rows 2 and 3 hold the DAC: the
-# p unit of element k and its n unit are point-symmetric about the centre,
-# as are the 16 units of each side of Cint1 in rows 0, 1, 4 and 5.
+# 10 x 8 units, the outer ring dummies. Core rows from the bottom: Cint1 p,
+# DAC, Cint1 n, Cint1 n, DAC, Cint1 p. A Cint1 row holds one side only, so
+# no plate of one side has a neighbour of the other. The p unit of DAC
+# element k and its n unit are point-symmetric about the centre.
 proc unit_role {row col} {
     if {$row == 0 || $row == 7 || $col == 0 || $col == 9} {
         return {dummy vss vss}
@@ -16,29 +17,26 @@ proc unit_role {row col} {
     set c [expr {$col - 1}]
     set even [expr {$c % 2 == 0}]
     switch $r {
-        2 {
-            if {$even} {return [list dac rpp lp$c]}
-            return [list dac rpn ln$c]
-        }
-        3 {
-            set element [expr {7 - $c}]
-            if {$even} {return [list dac rpp lp$element]}
-            return [list dac rpn ln$element]
-        }
-        0 - 4 {set p $even}
-        default {set p [expr {!$even}]}
+        0 - 5 {return {cint vgp v1p}}
+        2 - 3 {return {cint vgn v1n}}
+        1 {set element $c}
+        4 {set element [expr {7 - $c}]}
     }
-    if {$p} {return {cint vgp v1p}}
-    return {cint vgn v1n}
+    if {$even} {return [list dac rpp lp$element]}
+    return [list dac rpn ln$element]
 }
+
+# Array rows of the plate exits and the DAC top-plate lines
+set exit_rows   {vgp {1 6} v1p {1 6} vgn {3} v1n {3}}
+set dac_gaps    {rpp {1.5 5.5} rpn {2.5 4.5}}
 
 # ------------------------------------------------------------------------------
 # Array
 # ------------------------------------------------------------------------------
-# Returns the M4 bottom-plate lines that leave the array downwards, as
-# {net x} pairs. Top plates leave on TopMetal1 spines at the left.
+# Draws the units, the plate joins and the exits. Returns the DAC
+# bottom-plate lines as {net x ybottom} and the exits as {net layer x y}.
 proc draw_array {ax ay} {
-    global pitch spine_x
+    global pitch exit_rows dac_gaps
     set unit [device cap_cmim w 12.91 l 12.91]
     set edge_m5  7.055
     set edge_tm1 6.255
@@ -61,73 +59,92 @@ proc draw_array {ax ay} {
     for {set i 0} {$i < $count - 1} {incr i} {
         lassign [lindex $ring $i] r1 c1
         lassign [lindex $ring [expr {$i + 1}]] r2 c2
-        set x1 [expr {$ax + $c1 * $pitch}]
-        set y1 [expr {$ay + $r1 * $pitch}]
-        set x2 [expr {$ax + $c2 * $pitch}]
-        set y2 [expr {$ay + $r2 * $pitch}]
-        if {$r1 == $r2} {
-            hwire m5 $y1 [expr {min($x1,$x2) + $edge_m5 - 0.1}] [expr {max($x1,$x2) - $edge_m5 + 0.1}] 2.0
-            hwire m6 $y1 [expr {min($x1,$x2) + $edge_tm1 - 0.1}] [expr {max($x1,$x2) - $edge_tm1 + 0.1}] 2.0
-        } else {
-            vwire m5 $x1 [expr {min($y1,$y2) + $edge_m5 - 0.1}] [expr {max($y1,$y2) - $edge_m5 + 0.1}] 2.0
-            vwire m6 $x1 [expr {min($y1,$y2) + $edge_tm1 - 0.1}] [expr {max($y1,$y2) - $edge_tm1 + 0.1}] 2.0
+        join_units $ax $ay $r1 $c1 $r2 $c2 2.0
+    }
+
+    # Cint1 rows: plates joined to their row neighbours, the two n rows also
+    # to each other
+    for {set row 1} {$row < 7} {incr row} {
+        for {set col 1} {$col < 9} {incr col} {
+            set role [unit_role $row $col]
+            if {[lindex $role 0] ne "cint"} continue
+            if {$col < 8} {join_units $ax $ay $row $col $row [expr {$col + 1}] 4.0}
+            if {$row < 6 && [unit_role [expr {$row + 1}] $col] eq $role} {
+                join_units $ax $ay $row $col [expr {$row + 1}] $col 4.0
+            }
         }
     }
 
-    # Ring tie below the corner dummy
-    set tie_y [expr {$ay - $edge_m5 - 3.0}]
-    vwire m5 $ax [expr {$ay - $edge_m5 + 0.1}] [expr {$tie_y - 1.0}] 2.0
-    vwire m6 $ax [expr {$ay - $edge_tm1 + 0.1}] [expr {$tie_y - 1.0}] 2.0
-    via via5 $ax $tie_y 1.3
-    via via4 $ax $tie_y 0.6
-    set lines [list [list vss $ax $tie_y]]
+    # Cint1 exits at the left: top plates on TopMetal2 over the dummy
+    # column, bottom plates on Metal4 under it
+    set exits {}
+    set x1 [expr {$ax + $pitch}]
+    foreach {net rows} $exit_rows {
+        foreach row $rows {
+            set y [expr {$ay + $row * $pitch}]
+            if {[string match vg* $net]} {
+                via via6 $x1 $y 1.9
+                lappend exits [list $net m7 $x1 $y]
+            } else {
+                # left of the column's DAC line
+                set xb [expr {$x1 - 6.0}]
+                via via4 $xb $y 0.6
+                lappend exits [list $net m4 $xb $y]
+            }
+        }
+    }
 
-    # Top plates: two TopMetal2 lines a row, TopVia2 on each unit of the net
-    for {set row 1} {$row < 7} {incr row} {
-        set cy [expr {$ay + $row * $pitch}]
-        if {$row == 3 || $row == 4} {set nets {rpp rpn}} else {set nets {vgp vgn}}
-        foreach net $nets offset {3.5 -3.5} {
-            set y [expr {$cy + $offset}]
-            set xend [expr {$ax + 8 * $pitch + 1.5}]
-            hwire m7 $y [expr {$spine_x($net) - 1.0}] $xend 2.0
-            via via6 $spine_x($net) $y 1.9
-            for {set col 1} {$col < 9} {incr col} {
-                if {[lindex [unit_role $row $col] 1] eq $net} {
-                    via via6 [expr {$ax + $col * $pitch}] $y 1.9
+    # DAC top plates: a TopMetal2 line in the gap next to each DAC row, on
+    # the side of the Cint1 row of its own half, with a stub to every unit
+    foreach {net gaps} $dac_gaps {
+        foreach gap $gaps {
+            set y [expr {$ay + $gap * $pitch}]
+            hwire m7 $y $x1 [expr {$ax + 8 * $pitch + 1.0}] 2.0
+            lappend exits [list $net m7 $x1 $y]
+            foreach row [list [expr {int(floor($gap))}] [expr {int(ceil($gap))}]] {
+                set cy [expr {$ay + $row * $pitch}]
+                set side [expr {$cy > $y ? -3.5 : 3.5}]
+                for {set col 1} {$col < 9} {incr col} {
+                    if {[lindex [unit_role $row $col] 1] ne $net} continue
+                    set cx [expr {$ax + $col * $pitch}]
+                    vwire m7 $cx [expr {min($y, $cy + $side) - 1.0}] [expr {max($y, $cy + $side) + 1.0}] 2.0
+                    via via6 $cx [expr {$cy + $side}] 1.9
                 }
             }
-            if {![info exists spine_top($net)] || $y > $spine_top($net)} {
-                set spine_top($net) $y
-            }
         }
     }
 
-    # TopMetal1 spines, stacked down to Metal4 below the array
-    foreach net {vgn vgp rpn rpp} {
-        set x $spine_x($net)
-        vwire m6 $x [expr {$tie_y - 1.0}] [expr {$spine_top($net) + 1.0}] 2.0
-        via via5 $x $tie_y 1.3
-        via via4 $x $tie_y 0.6
-        lappend lines [list $net $x $tie_y]
-    }
-
-    # Bottom plates: four Metal4 lines under each core column
+    # DAC bottom plates: two Metal4 lines under each column down past the
+    # array, the left one for the lower DAC row
+    set lines {}
+    set bottom [expr {$ay - $edge_m5}]
     for {set col 1} {$col < 9} {incr col} {
         set cx [expr {$ax + $col * $pitch}]
-        set nets [list v1p v1n [lindex [unit_role 3 $col] 2] [lindex [unit_role 4 $col] 2]]
-        foreach net $nets offset {-4.5 -1.5 1.5 4.5} {
+        foreach row {2 5} offset {-3.0 3.0} {
             set x [expr {$cx + $offset}]
-            set top {}
-            for {set row 1} {$row < 7} {incr row} {
-                if {[lindex [unit_role $row $col] 2] eq $net} {
-                    set cy [expr {$ay + $row * $pitch}]
-                    via via4 $x $cy 0.6
-                    set top $cy
-                }
-            }
-            vwire m4 $x [expr {$ay - $edge_m5}] [expr {$top + 0.5}] 0.6
-            lappend lines [list $net $x [expr {$ay - $edge_m5}]]
+            set cy [expr {$ay + $row * $pitch}]
+            via via4 $x $cy 0.6
+            vwire m4 $x $bottom [expr {$cy + 0.5}] 0.6
+            lappend lines [list [lindex [unit_role $row $col] 2] $x $bottom]
         }
     }
-    return $lines
+    return [list $lines $exits]
+}
+
+# Joins the Metal5 and TopMetal1 plates of two neighbouring units
+proc join_units {ax ay r1 c1 r2 c2 width} {
+    global pitch
+    set edge_m5  7.055
+    set edge_tm1 6.255
+    set x1 [expr {$ax + $c1 * $pitch}]
+    set y1 [expr {$ay + $r1 * $pitch}]
+    set x2 [expr {$ax + $c2 * $pitch}]
+    set y2 [expr {$ay + $r2 * $pitch}]
+    if {$r1 == $r2} {
+        hwire m5 $y1 [expr {min($x1,$x2) + $edge_m5 - 0.1}] [expr {max($x1,$x2) - $edge_m5 + 0.1}] $width
+        hwire m6 $y1 [expr {min($x1,$x2) + $edge_tm1 - 0.1}] [expr {max($x1,$x2) - $edge_tm1 + 0.1}] $width
+    } else {
+        vwire m5 $x1 [expr {min($y1,$y2) + $edge_m5 - 0.1}] [expr {max($y1,$y2) - $edge_m5 + 0.1}] $width
+        vwire m6 $x1 [expr {min($y1,$y2) + $edge_tm1 - 0.1}] [expr {max($y1,$y2) - $edge_tm1 + 0.1}] $width
+    }
 }

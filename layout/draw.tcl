@@ -61,3 +61,26 @@ proc place {cell name x y {orient 0}} {
     }
     identify $name
 }
+
+# Metal4 verticals by net, checked for shorts and spacing once drawn
+proc claim_m4 {net x y1 y2 width} {
+    global m4_claims
+    lappend m4_claims [list $net [expr {$x - $width / 2.0}] [expr {$x + $width / 2.0}] \
+                           [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+}
+
+proc check_m4 {} {
+    global m4_claims
+    set count [llength $m4_claims]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $m4_claims $i] net a1 a2 b1 b2
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $m4_claims $j] other c1 c2 d1 d2
+            if {$net eq $other} continue
+            if {$a1 < $c2 + 0.25 && $c1 < $a2 + 0.25 && $b1 < $d2 + 0.25 && $d1 < $b2 + 0.25} {
+                puts "M4 conflict: $net at [format %.2f $a1] [format %.2f $b1]..[format %.2f $b2],\
+                      $other at [format %.2f $c1] [format %.2f $d1]..[format %.2f $d2]"
+            }
+        }
+    }
+}

@@ -7,6 +7,7 @@ source $here/array.tcl
 source $here/rows.tcl
 source $here/blocks.tcl
 source $here/ota.tcl
+source $here/floorplan.tcl
 
 drc off
 set top_cell gincr_int1
@@ -14,183 +15,265 @@ load $top_cell -silent
 box values 0 0 0 0
 
 set ports {vinp vinn vrefp vrefn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
-           p1 p1d p2 p2d int_rst v1p v1n vcmi ibias vdd vss}
+           p1 p1d p2 p2d p2s int_rst v1p v1n vcmi ibias vdd vss}
 
 # ------------------------------------------------------------------------------
-# Rows, top to bottom
+# Stacks of rows
 # ------------------------------------------------------------------------------
-# The first two rows hold the DAC switches, right under the array, so the
-# array's Metal4 lines reach them directly.
-set rows {
-    {dac_n   n   {{vss {[dac_nmos]}}}}
-    {dac_p   p   {{vdd {[dac_pmos]}}}}
-    {drv_p   p   {{vdd {[concat [driver_pmos] [boot_inverter_pmos xbootp] [boot_inverter_pmos xbootn]]}}
-                  {xbootp_top {[boot_pmos xbootp vinp gbp]}}
-                  {xbootn_top {[boot_pmos xbootn vinn gbn]}}}}
-    {drv_n   n   {{vss {[concat [driver_nmos] [boot_nmos xbootp vinp gbp] [boot_nmos xbootn vinn gbn]]}}}}
-    {caps    cap {{xbootp_xcboot 16.33 xbootp_top xbootp_bot}
-                  {xbootn_xcboot 16.33 xbootn_top xbootn_bot} [cmfb_caps]}}
-    {ota_p   p   {{vdd {[ota_pmos]}}}}
-    {ota_n   n   {{vss {[ota_nmos]}}}}
-    {ota_r   n   {{vss {[ota_long]}}}}
-    {ota_c   cap {[ota_caps]}}
-}
-
-proc plan_all {x0} {
-    global rows
-    foreach row $rows {
+# Plans the rows of a stack and adds the taps of the vertical lines that
+# cross its channels. lines is a list of {net x}.
+proc plan_stack {stack x0 lines} {
+    global plan
+    foreach row $stack {
         lassign $row name type content
         if {$type eq "cap"} {
-            plan_cap_row $name $x0 [subst $content]
+            plan_cap_row $name $x0 [uplevel #0 [list subst $content]]
         } else {
-            plan_row $name $x0 [subst $content]
+            plan_row $name $x0 [uplevel #0 [list subst $content]]
+        }
+        foreach side {up down} {
+            if {$type eq "cap" && $side eq "up"} continue
+            set nets [lsort -unique [lmap c $plan($name,$side) {lindex $c 0}]]
+            if {[info exists ::env(LAYOUT_DUMP)]} {puts "CHANNEL $name,$side: $nets"}
+            foreach line $lines {
+                lassign $line net x
+                if {$net in $nets} {lappend plan($name,$side) [list $net $x line]}
+            }
         }
     }
 }
 
-# ------------------------------------------------------------------------------
-# Channels and the bus
-# ------------------------------------------------------------------------------
-# Channel order, top to bottom: each row's drain side above it, its gate side
-# below it.
-proc channel_list {} {
-    global rows plan
-    set result {}
-    foreach row $rows {
-        set name [lindex $row 0]
-        if {[lindex $row 1] ne "cap"} {lappend result [list $name up]}
-        lappend result [list $name down]
-    }
-    return $result
+proc stack_width {stack} {
+    global plan
+    set x1 0
+    foreach row $stack {set x1 [expr {max($x1, $plan([lindex $row 0],x1))}]}
+    return $x1
 }
 
-proc nets_of {connections} {
-    return [lsort -unique [lmap connection $connections {lindex $connection 0}]]
-}
-
-# Array lines reach the first three channels, the bus every net that goes
-# further or is a port.
-proc bus_nets {array_lines} {
-    global plan ports
-    set reach {}
-    foreach line $array_lines {dict set reach [lindex $line 0] 1}
-    set index 0
-    foreach channel [channel_list] {
-        lassign $channel row side
-        foreach net [nets_of $plan($row,$side)] {
-            if {!([dict exists $reach $net] && $index < 3)} {dict lappend seen $net $index}
+# Draws the rows from ytop down. Returns {track_y ybottom}, track_y mapping
+# each net to the y of its tracks.
+proc draw_stack {stack ytop shield_x} {
+    global plan tracks
+    set y $ytop
+    set track_y {}
+    foreach row $stack {
+        lassign $row name type
+        set found {}
+        if {$type ne "cap"} {
+            set height [channel_height $tracks($name,up)]
+            set row_y [expr {$y - $height - 1.0 - $plan($name,height)}]
+            set stubs [draw_row $name $row_y $type]
+            lappend found [draw_channel $name,up $plan($name,up) [expr {$y - $height}] 1 \
+                               $stubs $tracks($name,up) $shield_x]
+            set y [expr {$row_y - 1.4}]
+        } else {
+            set row_y [expr {$y - $plan($name,height)}]
+            set stubs [draw_cap_row $name $row_y]
+            set y [expr {$row_y - 0.5}]
         }
-        incr index
-    }
-    set result $ports
-    dict for {net where} $seen {
-        if {$net ni $result && ([llength [lsort -unique $where]] > 1 || [dict exists $reach $net])} {
-            lappend result $net
+        lappend found [draw_channel $name,down $plan($name,down) $y -1 \
+                           $stubs $tracks($name,down) $shield_x]
+        foreach ys $found {
+            dict for {net ty} $ys {dict lappend track_y $net $ty}
         }
+        set y [expr {$y - [channel_height $tracks($name,down)] - 1.0}]
     }
-    return $result
+    return [list $track_y $y]
+}
+
+# Metal4 line of a net over all its tracks, and over extra points
+proc draw_line {net x track_y extra width} {
+    set ys $extra
+    if {[dict exists $track_y $net]} {lappend ys {*}[dict get $track_y $net]}
+    if {[llength $ys] == 0} {error "line of $net crosses none of its tracks"}
+    set ylow  [tcl::mathfunc::min {*}$ys]
+    set yhigh [tcl::mathfunc::max {*}$ys]
+    vwire m4 $x [expr {$ylow - 0.3}] [expr {$yhigh + 0.3}] $width
+    claim_m4 $net $x [expr {$ylow - 0.3}] [expr {$yhigh + 0.3}] $width
+}
+
+# Stack from an upper layer down to Metal4
+proc stack_down {layer x y} {
+    if {$layer eq "m7"} {
+        rect m6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+        via via6 $x $y 1.9
+    }
+    if {$layer in {m7 m6}} {
+        rect m5 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+        via via5 $x $y 1.3
+    }
+    via via4 $x $y 0.6
 }
 
 # ------------------------------------------------------------------------------
-# Floorplan
+# Amplifier stack, left of the array
 # ------------------------------------------------------------------------------
 set pitch 15.0
-plan_all 0.0
-set array_probe {}
-foreach net {vss vgn vgp rpn rpp v1p v1n} {lappend array_probe [list $net 0 0]}
-for {set k 0} {$k < 8} {incr k} {lappend array_probe [list lp$k 0 0] [list ln$k 0 0]}
-set bus [bus_nets $array_probe]
-set bus_left 2.0
-set bus_right [expr {$bus_left + [llength $bus] * $bus_pitch}]
-foreach net $bus index [lsort -integer [lmap net $bus {lsearch $bus $net}]] {
-    set bus_x($net) [expr {$bus_left + $index * $bus_pitch}]
+set bus_pitch 0.9
+foreach net $left_bus index [lsearch -all $left_bus *] {
+    set line_x($net) [expr {2.0 + $index * $bus_pitch}]
 }
-set rows_x0 [expr {$bus_right + 2.0}]
-set ax [expr {$rows_x0 + 30.0}]
-set ay 0.0
-array set spine_x [list vgn [expr {$ax - 10}] vgp [expr {$ax - 14}] \
-                        rpn [expr {$ax - 18}] rpp [expr {$ax - 22}]]
+set spine_left [expr {2.0 + [llength $left_bus] * $bus_pitch + 2.0}]
+foreach {net offset} $left_spines {set line_x($net) [expr {$spine_left + $offset}]}
+set left_lines [concat $left_bus [dict keys $left_spines]]
+set ota_x0 [expr {$spine_left + 10.0}]
+set ota_center [expr {$ota_x0 + 46.0}]
+set ota_right  [expr {$ota_center + 46.0}]
 array unset plan
-plan_all $rows_x0
+plan_stack $ota_stack $ota_x0 {}
+set ax [expr {max([stack_width $ota_stack], $ota_right) + 24.0}]
+set ay 0.0
+foreach {net offset} $right_lines {set line_x($net) [expr {$ax + $offset}]}
 
-# ------------------------------------------------------------------------------
-# Capacitor array
-# ------------------------------------------------------------------------------
-set array_lines [draw_array $ax $ay]
-
-# Array lines and bus taps join the channel connections
-set index 0
-foreach channel [channel_list] {
-    lassign $channel row side
-    set nets [nets_of $plan($row,$side)]
-    if {$index < 3} {
-        foreach line $array_lines {
-            lassign $line net x
-            if {$net in $nets} {lappend plan($row,$side) [list $net $x line]}
+# Local verticals at a device terminal of the net
+foreach vertical $ota_verticals {
+    lassign $vertical net name role dx
+    foreach row $ota_stack {
+        foreach side {up down} {
+            if {![info exists plan([lindex $row 0],$side)]} continue
+            foreach c $plan([lindex $row 0],$side) {
+                lassign $c cnet cx kind cname crole
+                if {$cname eq $name && $crole eq $role} {set line_x($net) [expr {$cx + $dx}]}
+            }
         }
     }
-    foreach net $nets {
-        if {[info exists bus_x($net)]} {lappend plan($row,$side) [list $net $bus_x($net) line]}
-    }
-    incr index
+    if {![info exists line_x($net)]} {error "vertical $net: no terminal $name $role"}
 }
 
+set ota_lines {}
+foreach net [concat $left_lines [dict keys $right_lines] [lmap v $ota_verticals {lindex $v 0}]] {
+    lappend ota_lines [list $net $line_x($net)]
+}
+array unset plan
+plan_stack $ota_stack $ota_x0 $ota_lines
+
 # ------------------------------------------------------------------------------
-# Rows and channels
+# Capacitor array and its exits
 # ------------------------------------------------------------------------------
-set y [expr {$ay - 7.055 - 4.5}]
-set track_y {}
-set array_track_y {}
-set index 0
-foreach row $rows {
-    lassign $row name type
-    if {$type ne "cap"} {
-        set height [channel_height $plan($name,up)]
-        set row_y [expr {$y - $height - 1.0 - $plan($name,height)}]
-        set stubs [draw_row $name $row_y $type]
-        set ys [draw_channel $plan($name,up) [expr {$y - $height}] 1 $stubs]
-        set y [expr {$row_y - 1.4}]
+lassign [draw_array $ax $ay] array_lines array_exits
+set ota_top [expr {$ay + 8.0}]
+
+# Exits run left to their spine. The p-side spines come down beside the
+# array on TopMetal1 or Metal5, the n-side ones at the far left on Metal4.
+foreach exit $array_exits {
+    lassign $exit net layer x y
+    set sx $line_x($net)
+    if {$layer eq "m7"} {
+        hwire m7 $y [expr {$sx - 1.0}] [expr {$x + 1.0}] 2.0
     } else {
-        set row_y [expr {$y - $plan($name,height)}]
-        set stubs [draw_cap_row $name $row_y]
-        set y [expr {$row_y - 0.5}]
+        hwire m4 $y [expr {$sx - 0.5}] $x 1.0
     }
-    set channels [list $ys [draw_channel $plan($name,down) $y -1 $stubs]]
-    if {$type eq "cap"} {set channels [lrange $channels 1 1]}
-    foreach ys $channels {
-        dict for {net ty} $ys {
-            dict lappend track_y $net $ty
-            if {$index < 3} {dict lappend array_track_y $net $ty}
-        }
-        incr index
+    if {[dict exists $spine_layers $net]} {
+        if {$layer eq "m7"} {via via6 $sx $y 1.9} else {via via4 $sx $y 0.6}
+        dict lappend spine_ys $net $y
+    } else {
+        if {$layer eq "m7"} {stack_down m7 $sx $y}
+        dict lappend drop_ys $net $y
     }
-    set y [expr {$y - [channel_height $plan($name,down)] - 1.0}]
 }
+dict for {net layer} $spine_layers {
+    set ys [dict get $spine_ys $net]
+    set sx $line_x($net)
+    vwire $layer $sx [expr {$ota_top - 1.0}] [expr {[tcl::mathfunc::max {*}$ys] + 1.0}] 2.0
+    stack_down $layer $sx $ota_top
+    dict set drop_ys $net $ota_top
+}
+
+# ------------------------------------------------------------------------------
+# DAC stack, under the array
+# ------------------------------------------------------------------------------
+set columns_x {}
+for {set c 0} {$c < 8} {incr c} {lappend columns_x [expr {$ax + ($c + 1) * $pitch}]}
+set dac_x0 [expr {$ax + 2.0}]
+set dac_top [expr {$ay - 7.055 - 4.5}]
+
+# Dummy ring tie, below the corner dummy
+set tie_y [expr {$ay - 7.055 - 3.0}]
+vwire m5 $ax [expr {$ay - 7.055 + 0.1}] [expr {$tie_y - 1.0}] 2.0
+vwire m6 $ax [expr {$ay - 6.255 + 0.1}] [expr {$tie_y - 1.0}] 2.0
+via via5 $ax $tie_y 1.3
+via via4 $ax $tie_y 0.6
+
+array unset plan
+plan_stack $dac_stack $dac_x0 {}
+set right_bus_x [expr {[stack_width $dac_stack] + 2.0}]
+foreach net $right_bus index [lsearch -all $right_bus *] {
+    set dac_x($net) [expr {$right_bus_x + $index * $bus_pitch}]
+}
+set dac_lines [lmap net $right_bus {list $net $dac_x($net)}]
+array unset plan
+plan_stack $dac_stack $dac_x0 [concat [lmap l $array_lines {lrange $l 0 1}] $dac_lines]
+lappend plan(dac_n,down) [list vss $ax line]
+lassign [draw_stack $dac_stack $dac_top $dac_x(vss)] dac_track_y dac_bottom
 
 # Array lines down to their lowest track
 foreach line $array_lines {
     lassign $line net x ytop
-    if {[dict exists $array_track_y $net]} {
-        set ylow [tcl::mathfunc::min {*}[dict get $array_track_y $net]]
-        if {$ylow < $ytop} {vwire m4 $x [expr {$ylow - 0.3}] $ytop 0.6}
+    set ylow [tcl::mathfunc::min {*}[dict get $dac_track_y $net]]
+    vwire m4 $x [expr {$ylow - 0.3}] $ytop 0.6
+    claim_m4 $net $x [expr {$ylow - 0.3}] $ytop 0.6
+}
+vwire m4 $ax [expr {[tcl::mathfunc::min {*}[dict get $dac_track_y vss]] - 0.3}] [expr {$tie_y + 0.3}] 0.6
+
+# ------------------------------------------------------------------------------
+# Rows of the amplifier stack
+# ------------------------------------------------------------------------------
+array unset plan
+plan_stack $ota_stack $ota_x0 $ota_lines
+lassign [draw_stack $ota_stack $ota_top $line_x(vss)] ota_track_y ota_bottom
+
+# ------------------------------------------------------------------------------
+# Bus lines, spines and verticals
+# ------------------------------------------------------------------------------
+set bottom [expr {min($ota_bottom, $dac_bottom) - 1.0}]
+set strap_y [dict create vss [expr {$bottom - 1.0}] vdd [expr {$bottom - 2.5}]]
+dict for {net y} $strap_y {
+    hwire m3 $y [expr {$line_x($net) - 0.3}] [expr {$dac_x($net) + 0.3}] 0.6
+}
+
+foreach {net offset} $right_lines {
+    set extra {}
+    if {[dict exists $drop_ys $net]} {set extra [dict get $drop_ys $net]}
+    draw_line $net $line_x($net) $ota_track_y $extra [expr {[dict exists $drop_ys $net] ? 0.6 : 0.4}]
+}
+foreach net $left_lines {
+    set extra {}
+    if {[dict exists $drop_ys $net]} {set extra [dict get $drop_ys $net]}
+    if {$net in $ports} {lappend extra [expr {$ota_top + 1.0}]}
+    if {[dict exists $strap_y $net]} {
+        lappend extra [dict get $strap_y $net]
+        via via3 $line_x($net) [dict get $strap_y $net] 0.3
     }
+    set width [expr {$net in {v1n vgn rpn} ? 0.6 : 0.4}]
+    draw_line $net $line_x($net) $ota_track_y $extra $width
+}
+foreach vertical $ota_verticals {
+    set net [lindex $vertical 0]
+    draw_line $net $line_x($net) $ota_track_y {} 0.4
+}
+foreach net $right_bus {
+    set x $dac_x($net)
+    set extra {}
+    if {$net in $ports} {lappend extra [expr {$dac_top + 1.0}]}
+    if {[dict exists $strap_y $net]} {
+        lappend extra [dict get $strap_y $net]
+        via via3 $x [dict get $strap_y $net] 0.3
+    }
+    draw_line $net $x $dac_track_y $extra 0.4
 }
 
 # ------------------------------------------------------------------------------
-# Bus and ports
+# Ports
 # ------------------------------------------------------------------------------
-set bus_top [expr {$ay - 7.055 - 2.0}]
-# Ports reach up to their labels, inner nets span their own tracks only
-foreach net $bus {
-    set ys [expr {[dict exists $track_y $net] ? [dict get $track_y $net] : {}}]
-    if {$net in $ports} {lappend ys $bus_top [expr {$bus_top - 1.0}]}
-    set ylow  [tcl::mathfunc::min {*}$ys]
-    set yhigh [tcl::mathfunc::max {*}$ys]
-    vwire m4 $bus_x($net) [expr {$ylow - 0.3}] [expr {$yhigh + 0.3}] 0.4
-}
 set index 0
 foreach net $ports {
-    label_at $net m4 $bus_x($net) [expr {$bus_top - 0.2}]
+    if {$net in $left_lines} {
+        label_at $net m4 $line_x($net) [expr {$ota_top + 0.8}]
+    } elseif {$net in {v1p}} {
+        label_at $net m4 $line_x($net) [expr {$ota_top}]
+    } else {
+        label_at $net m4 $dac_x($net) [expr {$dac_top + 0.8}]
+    }
     select area label
     port make [incr index]
 }
@@ -198,6 +281,7 @@ foreach net $ports {
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
+check_m4
 load $top_cell
 select top cell
 puts "gincr_int1 bounding box: [box values]"

@@ -2,9 +2,10 @@
 # rows.tcl  Device rows, routing channels and the Metal4 bus
 # ------------------------------------------------------------------------------
 # Every device terminal drops a Metal2 stub to a Metal3 track of its net in the
-# channel next to its row: drains and sources up, gates and taps down. Nets
-# that leave a channel do so on vertical Metal4 lines, either the array's
-# bottom-plate lines or one bus line a net at the left of the block.
+# channel next to its row: drains and sources up, gates and taps down. The
+# tracks of a channel are listed by net in the floorplan. Nets that leave a
+# channel do so on vertical Metal4 lines: the array's plate lines, the spines
+# and bus lines, and the verticals named in the floorplan.
 
 set track_pitch 0.6
 set bus_pitch   0.9
@@ -95,7 +96,8 @@ proc mos_cell {type w l nf} {
 # Row plan
 # ------------------------------------------------------------------------------
 # A row is a list of segments {well devices}; a device is
-# {name type w l nf d g s}, or {name rppd w l - r1 r2 -} for a resistor.
+# {name type w l nf d g s}, {name rppd w l - r1 r2 -} for a resistor, or
+# {- at X} to start the next device at X or later.
 # Fills plan(ROW,*) with placements and channel connections, x only.
 proc plan_row {row x0 segments} {
     global plan device_gap
@@ -111,6 +113,10 @@ proc plan_row {row x0 segments} {
         set left $x
         foreach spec $devices {
             lassign $spec name type w l nf d g s
+            if {$type eq "at"} {
+                set x [expr {max($x, $w)}]
+                continue
+            }
             if {[llength $d] > 1} {
                 set cell [device $type w $w l $l nf $nf topc 0 botc 1 conn_gates 0 viagate 0]
                 lassign [cell_terminals $type $cell $w $l -$nf] bbox terms
@@ -153,41 +159,70 @@ proc plan_row {row x0 segments} {
 # ------------------------------------------------------------------------------
 # Channel tracks
 # ------------------------------------------------------------------------------
-# Left-edge packing: nets whose spans do not overlap share a track.
-proc pack_tracks {connections} {
+# A track table lists the tracks away from the row, each as the nets that
+# share it. The entry shield is a vss track over the span of its neighbours,
+# tied to the vss line at shield_x. Nets on one track must not overlap.
+proc track_spans {connections} {
+    set spans {}
     foreach connection $connections {
         lassign $connection net x
-        if {![info exists low($net)]} {set low($net) $x; set high($net) $x}
-        set low($net)  [expr {min($low($net), $x)}]
-        set high($net) [expr {max($high($net), $x)}]
-    }
-    set order [lsort -real -index 1 [lmap net [array names low] {list $net $low($net)}]]
-    set ends {}
-    set result {}
-    foreach entry $order {
-        set net [lindex $entry 0]
-        set index 0
-        foreach end $ends {
-            if {$end + 0.8 < $low($net)} break
-            incr index
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
         }
-        if {$index == [llength $ends]} {lappend ends $high($net)} else {lset ends $index $high($net)}
-        dict set result $net [list $index [expr {$low($net) - 0.3}] [expr {$high($net) + 0.3}]]
     }
-    return [list [llength $ends] $result]
+    return $spans
 }
 
-# Draws the tracks, counted from y0 in direction dir (+1 up, -1 down), and
-# the stubs and vias. Returns the net-to-track-y dictionary.
-proc draw_channel {connections y0 dir stub_y} {
+proc draw_channel {channel connections y0 dir stub_y table shield_x} {
     global track_pitch
-    lassign [pack_tracks $connections] count tracks
+    set spans [track_spans $connections]
+    foreach net [dict keys $spans] {
+        set found 0
+        foreach track $table {if {$net in $track} {set found 1}}
+        if {!$found} {error "channel $channel: no track for $net"}
+    }
     set ys {}
-    dict for {net track} $tracks {
-        lassign $track index x1 x2
+    set extents {}
+    set index 0
+    foreach track $table {
         set y [expr {$y0 + $dir * ($index + 1) * $track_pitch}]
-        hwire m3 $y $x1 $x2 0.3
-        dict set ys $net $y
+        set pieces {}
+        foreach net $track {
+            if {$net eq "shield" || ![dict exists $spans $net]} continue
+            lassign [dict get $spans $net] low high
+            foreach piece $pieces {
+                lassign $piece other a b
+                if {$low < $b + 0.8 && $high > $a - 0.8} {
+                    error "channel $channel: $net and $other overlap on track $index"
+                }
+            }
+            lappend pieces [list $net $low $high]
+            hwire m3 $y [expr {$low - 0.3}] [expr {$high + 0.3}] 0.3
+            dict set ys $net $y
+        }
+        lappend extents $pieces
+        incr index
+    }
+    set index 0
+    foreach track $table {
+        if {$track eq "shield"} {
+            set y [expr {$y0 + $dir * ($index + 1) * $track_pitch}]
+            set low $shield_x
+            set high $shield_x
+            foreach side {-1 1} {
+                foreach piece [lindex $extents [expr {$index + $side}]] {
+                    lassign $piece net a b
+                    set low [expr {min($low, $a)}]
+                    set high [expr {max($high, $b)}]
+                }
+            }
+            hwire m3 $y [expr {$low - 0.3}] [expr {$high + 0.3}] 0.3
+            via via3 $shield_x $y 0.3
+        }
+        incr index
     }
     foreach connection $connections {
         lassign $connection net x kind name role
@@ -197,6 +232,7 @@ proc draw_channel {connections y0 dir stub_y} {
             via via2 $x $y 0.3
         } elseif {$kind eq "m4"} {
             vwire m4 $x [dict get $stub_y $name,$role] $y 0.6
+            claim_m4 $net $x [dict get $stub_y $name,$role] $y 0.6
             via via3 $x $y 0.3
         } else {
             via via3 $x $y 0.3
@@ -205,10 +241,9 @@ proc draw_channel {connections y0 dir stub_y} {
     return $ys
 }
 
-proc channel_height {connections} {
+proc channel_height {table} {
     global track_pitch
-    if {[llength $connections] == 0} {return 0.6}
-    return [expr {([lindex [pack_tracks $connections] 0] + 1) * $track_pitch}]
+    return [expr {([llength $table] + 1) * $track_pitch}]
 }
 
 # ------------------------------------------------------------------------------
@@ -259,7 +294,7 @@ proc draw_row {row y type} {
 # ------------------------------------------------------------------------------
 # Capacitor rows
 # ------------------------------------------------------------------------------
-# A capacitor is {name size top bottom}. Both plates leave downwards on
+# A capacitor is {name size top bottom}, or {- X} to start the next at X. Both plates leave downwards on
 # Metal4: the bottom plate through Via4 under its own plate, the top plate on
 # a TopMetal1 tongue to a stack below the plate.
 proc plan_cap_row {row x0 caps} {
@@ -270,6 +305,10 @@ proc plan_cap_row {row x0 caps} {
     set height 0
     foreach cap $caps {
         lassign $cap name size top bottom
+        if {$name eq "-"} {
+            set x [expr {max($x, $size)}]
+            continue
+        }
         set half [expr {$size / 2.0 + 0.6}]
         set cx [expr {$x + $half}]
         lappend items [list [device cap_cmim w $size l $size] $name $cx $size]

@@ -164,40 +164,6 @@ xrpn7   ln7  hn7  vrefp vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xrnn7   ln7  hi7  vrefn vss sg13_lv_nmos w=1u   l=0.13u ng=1
 xdrv7   sel7 p2d  p2d_n hp7 hi7 hn7 lo7 vdd vss gincr_int1_drv
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-cw_v1p  v1p  vss 30f
-cw_v1n  v1n  vss 30f
-cw_vgp  vgp  vss 15f
-cw_vgn  vgn  vss 15f
-cw_rpp  rpp  vss 40f
-cw_rpn  rpn  vss 40f
-cw_gbp  gbp  vss 10f
-cw_gbn  gbn  vss 10f
-cw_ctlp ctlp vss 2f
-cw_ctln ctln vss 2f
-cw_topp topp vss 3f
-cw_topn topn vss 3f
-cw_botp botp vss 3f
-cw_botn botn vss 3f
-cw_lp0  lp0  vss 3f
-cw_ln0  ln0  vss 3f
-cw_lp1  lp1  vss 3f
-cw_ln1  ln1  vss 3f
-cw_lp2  lp2  vss 3f
-cw_ln2  ln2  vss 3f
-cw_lp3  lp3  vss 3f
-cw_ln3  ln3  vss 3f
-cw_lp4  lp4  vss 3f
-cw_ln4  ln4  vss 3f
-cw_lp5  lp5  vss 3f
-cw_ln5  ln5  vss 3f
-cw_lp6  lp6  vss 3f
-cw_ln6  ln6  vss 3f
-cw_lp7  lp7  vss 3f
-cw_ln7  ln7  vss 3f
-
 .ends gincr_int1
 
 * ------------------------------------------------------------------------------
