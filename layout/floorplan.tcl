@@ -6,7 +6,7 @@
 # Vertical lines
 # ------------------------------------------------------------------------------
 # Amplifier bus at the far left, one Metal4 line a net
-set left_bus {vss vdd vcmi ibias p1 p2 p2s int_rst xota_p1b xota_p2sb cmfb
+set left_bus {vss vdd p1 p2 p2s int_rst xota_p1b xota_p2sb vcmi cmfb ibias
               xota_ran xota_rbn xota_rcn xota_rdn}
 
 # n-side spines right of the bus, p-side spines and bus left of the array
@@ -24,6 +24,7 @@ set ota_verticals {
     {xota_zn  xota_xrzn r1 0.0}
     {xota_vbn xota_xcbn top 3.0}
     {xota_cm1 xota_xmr1 s  0.0}
+    {xota_tail xota_xm0 d  0.0}
 }
 
 # DAC bus at the right of its rows
@@ -67,22 +68,24 @@ set dac_stack {
 proc each {prefix} {return [lmap k {0 1 2 3 4 5 6 7} {list $prefix$k}]}
 proc share {prefix} {return [list [lmap k {0 1 2 3 4 5 6 7} {set _ $prefix$k}]]}
 
-# Amplifier: the n-side net at the left of a track, the p-side one at the right
-set tracks(cm,up)          {{xota_rbn xota_rbp} {xota_rdn xota_rdp} {v1n v1p} vdd ibias cmfb
+# Amplifier: the n-side net at the left of a track, the p-side one at the
+# right. The CMFB control cmfb has only quiet neighbours, since a clock track
+# beside it kicks the output common mode at every edge.
+set tracks(cm,up)          {{xota_rbn xota_rbp} {xota_rdn xota_rdp} {v1n v1p} vdd cmfb ibias
                             xota_p1b xota_p2sb}
-set tracks(cm,down)        {cmfb xota_p1b xota_p2sb p1 p2s vdd}
-set tracks(sw,up)          {{v1n v1p} vss {vgn vgp} {rpn rpp} vcmi {xota_ran xota_rap}
+set tracks(cm,down)        {xota_p1b xota_p2sb p1 p2s shield cmfb vdd}
+set tracks(sw,up)          {{v1n v1p} vss {vgn vgp} {rpn rpp} {xota_ran xota_rap}
                             {xota_rbn xota_rbp} {xota_rcn xota_rcp} {xota_rdn xota_rdp}
-                            ibias cmfb xota_p1b xota_p2sb}
+                            xota_p1b xota_p2sb shield vcmi cmfb ibias}
 set tracks(sw,down)        {{xota_n1n xota_n1p} p1 p2 p2s int_rst vss}
 set tracks(loads,up)       {{xota_n1n xota_n1p} xota_vbn vss}
 set tracks(loads,down)     {xota_vbn xota_cm1 vss}
-set tracks(pair,up)        {xota_tail xota_n1p shield xota_n1n xota_vbn ibias vdd}
-set tracks(pair,down)      {vgn shield vgp xota_n1p ibias vdd}
+set tracks(pair,up)        {xota_tail shield xota_n1p shield xota_n1n shield xota_vbn ibias vdd}
+set tracks(pair,down)      {xota_tail shield vgn shield vgp shield ibias vdd}
 set tracks(res,up)         {{xota_n1n xota_n1p} {xota_zn xota_zp} xota_cm1 cmfb ibias}
 set tracks(res,down)       {{xota_n1n xota_n1p} vdd vss}
-set tracks(cmfbcap,down)   {{v1n v1p} cmfb {xota_ran xota_rap} {xota_rbn xota_rbp}
-                            {xota_rcn xota_rcp} {xota_rdn xota_rdp}}
+set tracks(cmfbcap,down)   {{xota_rcn xota_rcp} {xota_rdn xota_rdp} {xota_ran xota_rap}
+                            {xota_rbn xota_rbp} {v1n v1p} cmfb}
 set tracks(millern,down)   {v1n xota_zn xota_vbn vss}
 set tracks(millerp,down)   {v1p xota_zp vdd ibias}
 

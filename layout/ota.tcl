@@ -13,26 +13,23 @@
 # {name type w l nf columns gates}, w a finger. Dummy fingers at the ends
 # have drain, source and gate on one net, which LVS drops.
 
-# Input pair: 40 fingers of 10 um in ABBA order, A the xm1 side (gate vgn,
-# drain xota_n1p), B the xm2 side, sources on the tail between them
+# Input pair: 40 fingers of 10 um, A the xm1 side (gate vgn, drain
+# xota_n1p), B the xm2 side. Fingers come in pairs around a drain strip, in
+# the order AA BB BB AA, so both sides have ten drain strips and the outer
+# strips are the tail's. The end dummies sit on the tail, because Magic adds
+# the whole diffusion of a net to a dummy whose terminals are all on it.
 proc ota_input_pair {} {
     set fingers 40
-    set columns {xota_n1p}
-    set gates {xota_n1p}
-    for {set i 1} {$i <= $fingers + 1} {incr i} {
-        if {$i % 2 == 0} {
-            lappend columns xota_tail
-        } elseif {(($i - 1) / 2) % 2 == 0} {
-            lappend columns xota_n1p
-        } else {
-            lappend columns xota_n1n
-        }
+    set columns {xota_tail xota_tail}
+    set gates {xota_tail}
+    for {set k 0} {$k < $fingers / 2} {incr k} {
+        set side [expr {$k % 4 == 0 || $k % 4 == 3 ? "p" : "n"}]
+        lappend columns xota_n1$side xota_tail
+        set gate [expr {$side eq "p" ? "vgn" : "vgp"}]
+        lappend gates $gate $gate
     }
-    lappend columns xota_n1p
-    for {set j 0} {$j < $fingers} {incr j} {
-        lappend gates [expr {$j % 4 == 0 || $j % 4 == 3 ? "vgn" : "vgp"}]
-    }
-    lappend gates xota_n1p
+    lappend columns xota_tail
+    lappend gates xota_tail
     return [list xota_xm12 sg13_lv_pmos 10 1 [expr {$fingers + 2}] $columns $gates]
 }
 
