@@ -45,6 +45,7 @@ layout: build/layout/gincr_int1.gds
 
 build/layout/gincr_int1.gds: $(wildcard layout/*.tcl) layout/extblock.py
 	mkdir -p build/layout
+	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gincr_int1.tcl > magic.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py $@
 
