@@ -320,39 +320,130 @@ was made. Figures name the bench that showed them.
 
 The first integrator is drawn by ``make layout``, which runs the Magic script
 of layout/ with the kit's generators and writes build/layout/gincr_int1.gds.
+The capacitor array sits at the top right, the amplifier stack at its left
+and the DAC switches, element drivers and bootstraps under the array. The
+picture doc/gincr_int1_layout.png is made by ``make layout-png``.
+
+Capacitor array
+---------------
+
 The 80 MIM units form one 10 by 8 array with a ring of 32 dummies, whose
-plates are chained on Metal5 and TopMetal1 and tied to vss. The core rows
-are listed below, counted from the bottom of the core, p and n standing for
-the unit of each side.
+plates are chained on Metal5 and TopMetal1 and tied to vss at the lower left
+corner. The core rows are listed below, counted from the bottom of the core,
+p and n standing for the unit of each side.
 
 ===== ==========================================================
 Row   Units, left to right
 ===== ==========================================================
-0, 4  Cint1 p n p n p n p n
-1, 5  Cint1 n p n p n p n p
-2     DAC p0 n1 p2 n3 p4 n5 p6 n7
-3     DAC p7 n6 p5 n4 p3 n2 p1 n0
+0, 5  Cint1 p (vgp, v1p)
+1     DAC p0 n1 p2 n3 p4 n5 p6 n7
+2, 3  Cint1 n (vgn, v1n)
+4     DAC p7 n6 p5 n4 p3 n2 p1 n0
 ===== ==========================================================
 
-The two units of every element are point-symmetric about the centre of the
-array, as are the 16 units of each side of Cint1. Top plates leave on two
-TopMetal2 lines a row, bottom plates on four Metal4 lines under each column.
-Transistors sit in rows, each terminal on a Metal2 stub to a Metal3 track of
-its net, and nets shared between rows run on a Metal4 bus at the left. The
-OTA1 input pair is one 18-finger device in ABBA order and its four load
-devices one 6-finger device, both with a dummy finger at each end.
+The p and n units of every element are point-symmetric about the centre of
+the array, and both sides of Cint1 have their centroid there. A Cint1 row
+holds one side only, so no plate of Cint1 has a neighbour of the other side.
+The plates of a Cint1 row are joined to their neighbours on Metal5 and
+TopMetal1 (the two n rows also to each other) and leave at the left over the
+dummy column, the top plates on TopMetal2 and the bottom plates on Metal4.
+The DAC top plates are reached from a TopMetal2 line in the gap beside each
+DAC row, the rpp line on the side of a p row and the rpn line on the side of
+an n row. The DAC bottom plates run down on two Metal4 lines under each
+column to their switches, which are placed under that column.
 
-The figures below come from ``signoff run signoff/gincr_int1.toml`` on the
-layout of this section. The layout measures 257 by 455 um (116,950 um2).
+Amplifier and wiring
+--------------------
+
+Every transistor row of the amplifier stack holds the n side at the left and the p side
+at the right, mirrored about the amplifier's axis. The rows are listed below
+from the top.
+
+========= ==================================================================
+Row       Devices
+========= ==================================================================
+cm        xm7n, xm7p and the CMFB transmission-gate PMOS, inverter PMOS
+sw        xm6n, xm6p, CMFB switches, reset switches, right-plate switches
+loads     first-stage loads, one 6-finger device (4 fingers, 2 dummies), xmbn
+pair      input pair, one 42-finger device (40 fingers of 10 um, 2 dummies)
+res       xmr1, xmr2, Rz of each side, xmleak
+cmfbcap   CMFB sense and refresh capacitors
+millern   Cc of the n side, xcbn
+millerp   xcbp, Cc of the p side
+========= ==================================================================
+
+The pair's fingers come in twos around a drain strip in the order
+AA BB BB AA, so each side has ten drain strips and the outer strips and the
+end dummies belong to the tail. The loads are ordered xm4c xm4 xm3 xm3c.
+
+The n-side spines (v1n, vgn, rpn, Metal4) come down at the far left of the
+amplifier and the p-side ones (v1p on Metal5, vgp and rpp on TopMetal1)
+beside the array. Each device terminal drops a Metal2 stub to a Metal3
+track of its net in the channel next to its row. The tracks of every
+channel are listed by net in layout/floorplan.tcl. An n-side net and its
+p-side twin share a track where their spans are apart, and a vss track
+separates vgn from vgp at the pair's gates and xota_n1p from xota_n1n at its
+drains. Nets that leave a channel run on Metal4: the amplifier's bus at the
+far left, a short p-side bus beside the array, the listed verticals of the
+first-stage outputs, Rz nodes, tail, vbn and cm1, and the DAC bus at the
+right. The script stops on a net with no track, on two nets that overlap on
+one track, and prints every pair of Metal4 verticals of different nets that
+come closer than 0.25 um.
+
+Results
+-------
+
+The checks below come from ``signoff run signoff/gincr_int1.toml -j 1`` on
+the layout of this section. The layout measures 337.95 by 334.0 um
+(112,877 um2).
 
 =========== ======================== ==========================================
 Check       Result                   Note
 =========== ======================== ==========================================
-drc         0 errors
-lvs         fails before matching    ideal wire loads in the schematic (6.5)
-pex         passes
-settle      311, 255 and 398 ns      tt, ss_cold, ff_hot, at most 350 (6.6)
+drc         no violation
+lvs         281 devices, 24 ports    match
+pex         6174 fF of wiring
+settle      168.4, 256.9, 250.7 ns   tt, ss_cold, ff_hot, at most 350
+faults      dac_neighbour caught     by lvs
 =========== ======================== ==========================================
+
+The coupling between the two sides of each differential pair, read from
+build/extracted/gincr_int1.spice after ``signoff extract
+signoff/gincr_int1.toml``, is compared below with the first layout (6.6),
+extracted the same way from its last commit.
+
+================== ============== ==============
+Net pair           First layout   This layout
+================== ============== ==============
+v1p, v1n           227 fF         0.38 fF
+vgp, vgn           126 fF         2.4 fF
+rpp, rpn           42 fF          18.1 fF
+xota_n1p, n1n      38.6 fF        0.59 fF
+xota_zp, zn        19.3 fF        0.02 fF
+================== ============== ==============
+
+The benches of signoff/gincr.toml give the figures below with gincr_int1
+taken from its layout (``signoff sim signoff/gincr.toml BENCH --corner
+tt,ss_cold,ff_hot -j 1``, and ``--samples 30`` at tt for int1_offset).
+int1_loop and int1_noise instantiate gincr_ota1 with their own capacitors
+and switches, not gincr_int1, so they still simulate the schematic of the
+amplifier.
+
+============ ================= ========== ========== ========== ================
+Bench        Figure            tt         ss_cold    ff_hot     Limit
+============ ================= ========== ========== ========== ================
+int1_settle  t_settle_ns       168.4      256.9      250.7      at most 350
+sample_span  error_uv          24.1       14.5       40.0       at most 50
+int1_loop    pm_deg            70.9       68.3       64.8       at least 60
+int1_loop    cm_pm_deg         103.3      94.8       105.1      at least 45
+int1_noise   vn256_uv          11.55      10.96      12.52      at most 15
+int1_noise   vn64_uv           19.92      18.68      21.88      at most 30
+int1_offset  offset_mv         0.574                            at most 4
+============ ================= ========== ========== ========== ================
+
+sample_span runs every process corner at 0 C and 1.08 V. The offset is the
+worst of 30 samples (sigma 0.169 mV), with transistor mismatch only (6.12).
+The .noise analysis of int1_noise ran at every corner.
 
 6.1 Narrow devices broke Metal1 and Via1 rules
    The kit's MOS generator gave a finger under 0.6 um a gate contact 0.16 um
@@ -376,21 +467,62 @@ settle      311, 255 and 398 ns      tt, ss_cold, ff_hot, at most 350 (6.6)
 6.4 Dummy fingers not dropped by LVS
    The input pair dummies first had their gates on vdd and both diffusions on
    n1p. LVS merged the two into one extra PMOS instead of dropping them. Their
-   gates are now on n1p too, so drain, source and gate are one net.
+   gates are now on the net of their diffusions, so drain, source and gate
+   are one net (the tail since 6.8).
 
-6.5 Schematic holds ideal wire loads
-   The estimated wire loads (cw_*) of gincr_int1 and gincr_boot are ideal
-   capacitors, which LVS refuses. They must leave the schematics of drawn
-   blocks, but gincr_boot is also used by gincr_sum, which is not drawn. With
-   the cw_* lines taken out of copies of the three files, the layout matches
-   (signoff run --only lvs on a configuration that names the copies).
+6.5 Schematic held ideal wire loads
+   The estimated wire loads (cw_*) of gincr_int1 and gincr_boot were ideal
+   capacitors, which LVS refuses. gincr_boot now brings its loop nodes out
+   as ports and holds no load, and the cw_* lines have left gincr_int1, so
+   the drawn block takes its wiring from the extraction alone. gincr_sum
+   keeps its own estimates, as it is not drawn.
 
-6.6 Settling slower on the extracted netlist
-   On the schematic with Cint1 split into units, int1_settle gives 206, 210
-   and 282 ns at tt, ss_cold and ff_hot. On the extracted netlist it gives
-   311, 255 and 398 ns. The extraction puts 227 fF between v1p and v1n and
-   126 fF between vgp and vgn, against wire load estimates of 30 fF and
-   15 fF to ground. Tracks 1 um apart instead of 0.6 um lowered the v1p to
-   v1n coupling only to 169 fF, so most of it comes from elsewhere. The
-   coupling must be located, and the two sides of each pair separated or
-   shielded, before the row can hold at ff_hot.
+6.6 Coupling between the two sides in the array
+   The first layout placed the p and n units of Cint1 as a checkerboard, ran
+   two TopMetal2 top-plate lines over every row and four Metal4 bottom-plate
+   lines under every column, and brought all nets to the amplifier on a
+   shared Metal4 bus and long channels. Its extraction put 227 fF between
+   v1p and v1n and 126 fF between vgp and vgn, and int1_settle gave 311,
+   255 and 398 ns at tt, ss_cold and ff_hot with the earlier OTA1. Most of it was in the array:
+   about 0.7 fF of TopMetal1 and 0.8 fF of Metal5 sidewall on each edge
+   between units of opposite sides, and about 1.4 fF at each crossing of a
+   top-plate line over a unit of the other side. The one-side rows, the
+   side spines and the mirrored amplifier described above removed both.
+
+6.7 Clock track beside the CMFB control
+   With the coupling of 6.6 removed, int1_settle gave 188, 226 and 302 ns,
+   with a tail of 0.6 mV decaying over about 60 ns at ff_hot. Dropping the
+   extracted capacitors of xota_p1b and xota_p2sb in a copy of the netlist
+   gave 196 ns. The cmfb track ran beside the xota_p1b track in three
+   channels and on the bus (30.2 fF). cmfb now has only quiet neighbours
+   (vdd, ibias, vcmi or a vss track), 0.45 fF is left, and int1_settle
+   gives 168, 257 and 251 ns.
+
+6.8 Extraction adds a net's diffusion to its shorted dummy
+   Magic gave the input pair dummy, whose terminals were all on xota_n1p,
+   the diffusion of the whole net a second time (as = 41.7 pm2,
+   ps = 299 um), so xota_n1p carried 86.7 um2 of junction against 39.6 on
+   xota_n1n. The pair is now ordered so that the dummies sit on the tail,
+   where the extra junction does no harm, and both outputs carry 62 fF.
+
+6.9 Metal4 vertical across a capacitor stub
+   The vertical of xota_vbn first ran through the bottom-plate stub of a
+   CMFB refresh capacitor, which LVS showed as xota_vbn joined to
+   xota_ran. The vertical now runs 3 um right of the xcbn stub, and the
+   script checks its Metal4 verticals for overlaps.
+
+6.10 Dummy top plates left floating
+   The tie of the dummy ring first reached Metal5 only. LVS found one more
+   MIM than the schematic, its top plate on no net. The ring's TopMetal1 is
+   now tied to the same via stack.
+
+6.11 TopMetal2 notch at the plate exits
+   A TopMetal2 exit that ended at the centre of its TopVia2 left a 1.9 um
+   wide end (TM2.a). The exits now run 1 um past the via.
+
+6.12 No capacitor mismatch in the extracted netlist
+   Magic writes the MIM units without mm_ok=1, and the kit draws capacitor
+   mismatch only on instances that carry it. int1_offset on the layout
+   therefore draws transistor mismatch only, while the schematic also draws
+   it on the 250 fF units. The extracted netlist is written by signoff, so
+   this stays as it is.

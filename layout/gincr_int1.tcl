@@ -144,8 +144,6 @@ set ota_lines {}
 foreach net [concat $left_lines [dict keys $right_lines] [lmap v $ota_verticals {lindex $v 0}]] {
     lappend ota_lines [list $net $line_x($net)]
 }
-array unset plan
-plan_stack $ota_stack $ota_x0 $ota_lines
 
 # ------------------------------------------------------------------------------
 # Capacitor array and its exits

@@ -22,20 +22,20 @@ gincr is a second-order incremental ADC for the ECG and EEG channel of a wearabl
 
 ## 1. Results
 
-The table below gives every row of the specification with its latest figure. Each figure names the run that made it. All transistor figures come from the schematic with estimated wire loads, since no block is drawn yet.
+The table below gives every row of the specification with its latest figure. Each figure names the run that made it. The first integrator is drawn, and the rows whose benches instantiate gincr_int1 (offset, settle, span) come from its extracted netlist. int1_noise and int1_loop instantiate the OTA1 schematic with their own switches and capacitors. The other blocks are simulated as schematics with estimated wire loads.
 
 | Row | Limit | Figure | Where | Run | Source |
 |---|---|---|---|---|---|
 | convert_typ, N = 256 error at +-0.3 V | at most 0.5 mV | not measured, the bench stops at its 10-minute bound | tt | CI | schematic |
 | convert, N = 64 error at +-0.3 V | at most 0.5 mV | not measured, as above | all | CI | schematic |
 | power at 1.2 V, 27 C | at most 300 uW | not measured, as above | tt | CI | schematic |
-| offset, 30 mismatch samples | at most 4 mV | 2.11 mV (worst sample) | tt | CI | schematic |
-| noise256 | at most 15 uV | 54.2 uV, unmet | tt (worst) | CI | schematic, estimate from .noise |
-| noise64 | at most 30 uV | 65.5 uV, unmet | tt (worst) | CI | schematic, estimate from .noise |
-| settle, 0.1% of a full DAC step | at most 350 ns | 282.5 ns | ff_hot (worst) | CI | schematic |
-| span, sampled-voltage error at 1.08 V, 0 C | at most 50 uV | 10.7 uV | tt (worst) | CI | schematic |
-| loop1, OTA1 phase margin | at least 60 deg | 63.6 deg | ff_hot (worst) | CI | schematic |
-| loop1_cm, OTA1 common-mode phase margin | at least 45 deg | 81.4 deg | ss_cold (worst) | CI | schematic |
+| offset, 30 mismatch samples | at most 4 mV | 0.574 mV (worst sample), transistor mismatch only | tt | `signoff sim` | layout |
+| noise256 | at most 15 uV | 12.52 uV | ff_hot (worst) | `signoff sim` | OTA1 schematic, estimate from .noise |
+| noise64 | at most 30 uV | 21.88 uV | ff_hot (worst) | `signoff sim` | OTA1 schematic, estimate from .noise |
+| settle, 0.1% of a full DAC step | at most 350 ns | 256.9 ns | ss_cold (worst) | `signoff sim` | layout |
+| span, sampled-voltage error at 1.08 V, 0 C | at most 50 uV | 39.97 uV | ff_hot process (worst) | `signoff sim` | layout |
+| loop1, OTA1 phase margin | at least 60 deg | 64.75 deg | ff_hot (worst) | `signoff sim` | OTA1 schematic |
+| loop1_cm, OTA1 common-mode phase margin | at least 45 deg | 94.81 deg | ss_cold (worst) | `signoff sim` | OTA1 schematic |
 | loop2, OTA2 phase margin | at least 60 deg | 68.8 deg | ff_hot (worst) | CI | schematic |
 | loop2_cm, OTA2 common-mode phase margin | at least 45 deg | 117.8 deg | ff_hot (worst) | CI | schematic |
 | startup, bias after a supply ramp | at most 10 us | 3.85 us | ss_cold (worst) | CI | schematic |
@@ -44,6 +44,8 @@ The table below gives every row of the specification with its latest figure. Eac
 | flow_violations, setup_slack, hold_slack, logic_power | | not built | | | flow |
 
 "CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone (the run of 2026-12-20 on the final circuit, 27 min 19 s on 8 cores shared with two other simulations; 17 min 14 s on an otherwise idle machine one commit earlier). Block figures outside the locked rows, such as the quantizer thresholds, are printed by `make covering` and given in the design review.
+
+`signoff sim` is `signoff sim signoff/gincr.toml BENCH --corner tt,ss_cold,ff_hot -j 1` (int1_offset: `--corner tt --samples 30 -j 1`) on the layout of the first integrator described in the design failures, section 6.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. A row that is unmet, or not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
