@@ -73,7 +73,7 @@ build/bench/gincr.toml: signoff/gincr.toml
 	printf '\n[[bench]]\nname    = "speed"\ncommand = "python3 benches/speed.py"\ncell    = [%s]\nminutes = 60\n' \
 	  "$$(sed -n 's/^cell *= *\[\(.*\)\]$$/\1/p' $< | head -n 1)" >> $@
 
-speed: seq build/bench/gincr.toml
+speed: seq layout build/bench/gincr.toml
 	$(SIGNOFF) sim build/bench/gincr.toml speed --corner tt
 
 # Each block's shortest benches at the crossed corners, results in build/crossed.log
@@ -84,12 +84,12 @@ build/crossed/gincr.toml: signoff/gincr.toml benches/crossed_corners.toml
 	mkdir -p build/crossed
 	cat $^ > $@
 
-crossed: seq build/crossed/gincr.toml
+crossed: seq layout build/crossed/gincr.toml
 	@rm -f build/crossed.log; status=0; for bench in $(CROSSED); do \
 	  $(SIGNOFF) sim build/crossed/gincr.toml $$bench --corner $(CROSSED_CORNERS) >> build/crossed.log 2>&1 || status=1; \
 	done; cat build/crossed.log; exit $$status
 
-convert: seq
+convert: seq layout
 	$(SIGNOFF) sim signoff/gincr.toml convert256 --corner tt
 
 clean:
