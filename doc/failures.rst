@@ -443,7 +443,10 @@ int1_offset  offset_mv         0.574                            at most 4
 
 sample_span runs every process corner at 0 C and 1.08 V. The offset is the
 worst of 30 samples (sigma 0.169 mV), with transistor mismatch only (6.12).
-The .noise analysis of int1_noise ran at every corner.
+The .noise analysis of int1_noise ran at every corner. At the six crossed
+corners of ``make crossed`` (``signoff sim build/crossed/gincr.toml
+int1_settle -j 1``) int1_settle on the layout gives 124.8 to 270.7 ns, the
+worst at ff_70c_1v08.
 
 6.1 Narrow devices broke Metal1 and Via1 rules
    The kit's MOS generator gave a finger under 0.6 um a gate contact 0.16 um
