@@ -47,6 +47,16 @@ was made. Figures name the bench that showed them.
    delay and the p1 side now rises 9 ns after clk, which gives 3.2, 3.8 and
    2.5 ns at tt, ss_cold and ff_hot.
 
+1.8 Feedback capacitors of the delay cells stopped the converter
+   Each delay cell first had a small capacitor from a later node of the same
+   polarity back onto its R C node, which squared up the ramp once the
+   inverter tripped. That loop snaps in no time, and the whole converter
+   stopped at 2.54 us at tt with a timestep too small while p1s fell, with
+   the p1s delay node ramping through its inverter. Without the capacitors
+   the converter runs through, and clkgen gives 11.7, 8.9 and 16.8 uW at tt,
+   ss_cold and ff_hot, a strobe high for 22.2, 26.8 and 18.4 ns, and a
+   phase-2 to phase-1 gap of 2.8, 3.2 and 2.2 ns.
+
 2. First integrator
 ===================
 
@@ -274,11 +284,15 @@ was made. Figures name the bench that showed them.
    both run through, and it is now part of the simulator settings of every
    bench.
 
-4.6 Timestep too small at vrefp at ss_cold, still open
-   A run by hand of the +0.3 V conversion deck at ss_cold, with abstol=1e-11,
+4.6 Timestep too small at vrefp at ss_cold
+   A run of the +0.3 V conversion deck at ss_cold, with abstol=1e-11,
    stopped at 2.0 us with a timestep too small and trouble with node vrefp,
-   while int_rst held every reference switch open. The cause has not been
-   found, so convert64 at ss_cold is expected to stop the same way.
+   while int_rst held every reference switch open. The node named was not
+   the cause. A run that saved every node showed the last steps inside the
+   first clock generator, where p1 and p1s rose through chains of gates fed
+   by slow R C ramps (5 ns after clk). The lean clock generator, whose R C
+   nodes each feed one inverter, runs the same deck through 4 us at
+   ss_cold.
 
 5. Simulation time
 ==================
