@@ -43,7 +43,7 @@ xs3    n3     ck_n   vdd vdd sg13_lv_pmos w=1u l=0.13u
 xx3    n3     x3b    vdd vss gincr_clkgen_inv wn=0.5u wp=1u
 
 * p1 side rise, 7 ns after clk rises, reset with the p1d fall
-xr6    clk    n6     vss rppd w=0.5u l=112u
+xr6    clk    n6     vss rppd w=0.5u l=135u
 xc6    n6     vss    cap_cmim w=8u l=8u
 xs6    n6     x3b    vss vss sg13_lv_nmos w=1u l=0.13u
 xx6    n6     x6b    vdd vss gincr_clkgen_inv wn=1u wp=2u
