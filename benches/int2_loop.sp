@@ -68,8 +68,10 @@ rsrv   srv   cmf   1e11
 .ends int2cfg
 
 * Nodes behind open switches only see leakage, so every node gets a 1 Tohm
-* shunt to keep the operating point solvable.
+* shunt to keep the operating point solvable. The operating point at ss, 70 C
+* and 1.08 V found no solution without a start near the settled outputs.
 .option rshunt=1e12
+.nodeset v(xd.v2p)=0.3 v(xd.v2n)=0.3 v(xc.v2p)=0.3 v(xc.v2n)=0.3 v(xd.cmf)=0.8 v(xc.cmf)=0.8
 
 * ------------------------------------------------------------------------------
 * Supplies and switch states
