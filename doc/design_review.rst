@@ -138,3 +138,105 @@ that printed it. Figures come from the schematic with estimated wire loads.
      - The flow is not built yet, so the goal is listed in signoff/pending.
        tests/test_convert.py checks the power arithmetic with a known
        current.
+
+2. Review of the first landing
+==============================
+
+The first landing built every block but finished no conversion on
+transistors. Its review read the netlists, the benches and a CI log, reran
+the noise bench with the virtual ground as its output, and profiled the
+converter with ngspice's rusage. The table gives each of its findings with
+the fix and the covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - L1
+     - The whole converter simulated at 37 s of CPU per clock cycle, so no
+       conversion finished in CI.
+     - Serious
+     - Lean StrongARM comparators reset together by the strobe's falling
+       edge (23 MOS, was 47), a clock generator of single R C stages (48
+       MOS, was 114), DAC element drivers of 12 MOS with a shared phase
+       inverter (was 14), and the OTA1 CMFB clocked from p1 and p2s without
+       its own phase generator (int1 without drivers 123 MOS, was 139). No
+       simulator setting changed.
+     - ``make speed`` at tt (ten cycles after the reset, +0.3 V, N = 256,
+       schematic). Before: 837 MOS, 37.07 s a cycle, 762 accepted time
+       points a cycle, 29.1% rejected, 4.20 iterations a point. After:
+       547 MOS, 7.06 s a cycle, 561 accepted points, 27.7% rejected, 3.92
+       iterations a point. The bar of 8 s is met. The plan's 6 s and 240
+       points a cycle are not, because every clock edge still costs 40 to
+       80 time points.
+   * - L2
+     - The noise bench referred the amplifier's noise through the
+       continuous-time gain and counted it three times over.
+     - Serious
+     - int1_noise reads the PSD of v(vgp, vgn) in the phase-2
+       configuration. The post script takes the wideband part as one
+       sample, weights the flicker part with the conversion's transfer
+       function, and adds kT/C and the virtual ground's current noise.
+     - tests/test_noise_post.py: a white PSD against 0.07238 and 0.14606,
+       and a 1/f PSD against a separately written time-domain sum (8.32 and
+       9.76), each within 1%, and missing or garbled inputs. int1_noise at
+       every corner in CI.
+   * - L3, L9
+     - The OTA1 flicker alone gave 17.0 uV at N = 256, above the 15 uV row.
+     - Serious
+     - Input pair 200u/1u (was 40u/1u), first-stage loads 4u/8u (was
+       2u/4u), Cc 3.5 pF. int1_settle, int1_loop, int1_offset and
+       sample_span were rerun with the new sizes.
+     - int1_noise (schematic): 2.47, 2.41 and 2.57 uV/sqrt(Hz) at 1 Hz at
+       v_g at tt, ss_cold and ff_hot (target 2.8), vn256 11.55, 10.96 and
+       12.52 uV, vn64 19.92, 18.68 and 21.88 uV. The stretch row of 10 uV
+       is still missed.
+   * - L4
+     - The converter stopped at 2.0 us at ss_cold with a timestep too small
+       at vrefp.
+     - Serious
+     - The cause was in the first clock generator (design failure 4.6),
+       which the lean one replaces.
+     - convert64 at ss_cold in CI.
+   * - L5
+     - int2_settle gave 5.06% update error at ff_hot.
+     - Minor
+     - The bench clocked the OTA2 CMFB with the gated p2 and started from
+       an operating point with the output common mode at 0.017 V (design
+       failure 3.9). It now uses p2s and four more reset cycles.
+     - int2_settle in ``make covering``: 199.25, 216.25 and 239.75 ns and
+       0.98, 0.79 and 0.63% at ff_hot, tt and ss_cold.
+   * - L6
+     - The summing gain of 0.075 puts the comparator offset at 0.17 Delta.
+     - Minor
+     - Open. The quant bench with mismatch (search now +-0.75 Delta) showed
+       comparator offsets far above the two input pairs' 2 mV, from the
+       channel charge kick of the pairs on the reset nodes (design failure
+       3.15).
+     - quant with 30 mismatch samples at tt.
+   * - L7
+     - At 8 s a cycle one convert256 process is longer than the default
+       30-minute bound.
+     - Serious
+     - convert256 sets ``minutes = 60`` and convert64 ``minutes = 30``.
+     - CI wall time on 8 cores.
+   * - L8
+     - The device budget did not close.
+     - Minor
+     - Allowance of 530 MOS split by block.
+     - ``make speed``: comparators 184 (allowance 160), DAC drivers 96 (96),
+       clock generator 48 (50), rest of int1 123 (125), int2, summing
+       network and bias 96 (99), 547 in all. The comparators are over by
+       three devices each, the reset of the pair drains (design failure
+       3.15) and the two inverters that keep their load equal (3.10).
+   * - L10
+     - White per-sample noise in the model would pass the 88 dB stretch row
+       falsely.
+     - Minor
+     - The model adds a seeded 1/f sequence at v_g.
+     - The model is not built yet. Listed in signoff/pending.

@@ -68,7 +68,9 @@ xa60   n60    a60    vdd vss gincr_clkgen_inv wn=0.5u wp=1u
 * p1 side
 xp1    ck_n   x6b    p1     vdd vss gincr_clkgen_nor2 wn=1.5u wp=6u
 xp1d   x3b    x6b    p1d    vdd vss gincr_clkgen_nor2 wn=1u   wp=4u
-xp1s   a45    x6b    p1s    vdd vss gincr_clkgen_nand2 wn=1u  wp=1u
+xp1sg  a45    x6b    p1sg   vdd vss gincr_clkgen_nand2 wn=0.5u wp=0.5u
+xp1sb  p1sg   p1s_n  vdd vss gincr_clkgen_inv wn=0.5u wp=1u
+xp1s   p1s_n  p1s    vdd vss gincr_clkgen_inv wn=1u wp=2u     ; both summing bootstraps and six switch gates
 
 * strobe, from p1d falling to clkd rising
 xst    p1d    clkd   strobe vdd vss gincr_clkgen_nor2 wn=0.5u wp=2u
