@@ -43,7 +43,7 @@ xs3    n3     ck_n   vdd vdd sg13_lv_pmos w=1u l=0.13u
 xx3    n3     x3b    vdd vss gincr_clkgen_inv wn=0.5u wp=1u
 
 * p1 side rise, 7 ns after clk rises, reset with the p1d fall
-xr6    clk    n6     vss rppd w=0.5u l=112u
+xr6    clk    n6     vss rppd w=0.5u l=135u
 xc6    n6     vss    cap_cmim w=8u l=8u
 xs6    n6     x3b    vss vss sg13_lv_nmos w=1u l=0.13u
 xx6    n6     x6b    vdd vss gincr_clkgen_inv wn=1u wp=2u
@@ -68,7 +68,9 @@ xa60   n60    a60    vdd vss gincr_clkgen_inv wn=0.5u wp=1u
 * p1 side
 xp1    ck_n   x6b    p1     vdd vss gincr_clkgen_nor2 wn=1.5u wp=6u
 xp1d   x3b    x6b    p1d    vdd vss gincr_clkgen_nor2 wn=1u   wp=4u
-xp1s   a45    x6b    p1s    vdd vss gincr_clkgen_nand2 wn=1u  wp=1u
+xp1sg  a45    x6b    p1sg   vdd vss gincr_clkgen_nand2 wn=0.5u wp=0.5u
+xp1sb  p1sg   p1s_n  vdd vss gincr_clkgen_inv wn=0.5u wp=1u
+xp1s   p1s_n  p1s    vdd vss gincr_clkgen_inv wn=1u wp=2u     ; both summing bootstraps and six switch gates
 
 * strobe, from p1d falling to clkd rising
 xst    p1d    clkd   strobe vdd vss gincr_clkgen_nor2 wn=0.5u wp=2u
