@@ -108,17 +108,22 @@ def mos_count(cells, top, path="", tally=None, depth=0):
 
 
 def block_counts(cells):
-    """MOS count of the whole converter and of each block of the allowance."""
+    """MOS count of the whole converter and of each block of the allowance.
+
+    An extracted first integrator is flat, so its DAC drivers are counted with
+    the rest of it under int1.
+    """
     total, tally = mos_count(cells, "gincr")
-    drivers = sum(tally[f"/xint1/{name}"] for name, master in cells["gincr_int1"]
-                  if master == "gincr_int1_drv")
-    blocks = {
-        "comparators": tally.get("/xquant", 0),
-        "dac_drivers": drivers,
-        "clock_generator": tally.get("/xclk", 0),
-        "int1_rest": tally.get("/xint1", 0) - drivers,
-        "int2_sum_bias": sum(tally.get(f"/{name}", 0) for name in ("xint2", "xsum", "xbias")),
-    }
+    drivers = [tally[f"/xint1/{name}"] for name, master in cells["gincr_int1"]
+               if master == "gincr_int1_drv"]
+    blocks = {"comparators": tally.get("/xquant", 0)}
+    if drivers:
+        blocks["dac_drivers"] = sum(drivers)
+        blocks["int1_rest"] = tally.get("/xint1", 0) - sum(drivers)
+    else:
+        blocks["int1"] = tally.get("/xint1", 0)
+    blocks["clock_generator"] = tally.get("/xclk", 0)
+    blocks["int2_sum_bias"] = sum(tally.get(f"/{name}", 0) for name in ("xint2", "xsum", "xbias"))
     if sum(blocks.values()) != total:
         raise SpeedError(f"blocks hold {sum(blocks.values())} of {total} MOS")
     return total, blocks

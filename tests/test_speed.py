@@ -72,8 +72,17 @@ xquant a y vdd vss gincr_quant
 def test_device_count_by_block():
     total, blocks = speed.block_counts(speed.subcircuits(NETLIST))
     assert total == 21
-    assert blocks == {"comparators": 6, "dac_drivers": 4, "clock_generator": 4,
-                      "int1_rest": 3, "int2_sum_bias": 4}
+    assert blocks == {"comparators": 6, "dac_drivers": 4, "int1_rest": 3,
+                      "clock_generator": 4, "int2_sum_bias": 4}
+
+
+def test_flat_first_integrator_is_counted_whole():
+    text = NETLIST.replace("xdrv0 a y vdd vss gincr_int1_drv\nxdrv1 a y vdd vss gincr_int1_drv\n",
+                           "X0 a y vdd vdd sg13_lv_pmos w=0.6u l=0.13u\n"
+                           "X1 a y vss vss sg13_lv_nmos w=0.3u l=0.13u\n")
+    total, blocks = speed.block_counts(speed.subcircuits(text))
+    assert total == 19
+    assert blocks == {"comparators": 6, "int1": 5, "clock_generator": 4, "int2_sum_bias": 4}
 
 
 def test_unknown_master_fails():
