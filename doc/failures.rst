@@ -189,6 +189,61 @@ was made. Figures name the bench that showed them.
    core does not divide down, are the first suspect. The search range has to
    grow before the spread can be measured.
 
+3.15 Comparator offset set by its reset and latch devices, still open
+   comp_offset at tt with 30 fixed-seed mismatch samples gave 15.4 mV sigma
+   for the comparator of 23 MOS, and sample 8 stopped with a timestep too
+   small during a decision. The threshold mismatch of its input pairs gives
+   about 2.8 mV. The tail turned on in 0.3 ns, and the channel charge of the
+   input pairs pulled dp and dn to -0.65 V, where the reset devices clamped
+   them. Releasing the reset about 0.5 ns after the tail removed that dip, but
+   the offset stayed at 10.4 mV (12 samples). The PMOS latch between the input
+   pairs and the NMOS latch needed dp and dn near 0.8 V before lp and ln
+   reached the NMOS threshold, which is where cs sits with the inputs at
+   0.34 V, so the input pairs were in triode when the latch fired. Mismatch on
+   the latch NMOS alone gave 9.2 mV rms (8 samples), more than the 7.8 mV
+   sigma of their threshold difference. The PMOS latch and its two reset
+   devices were removed, the NMOS pair now loads dp and dn directly, and the
+   tail turns on over about 1 ns. The input devices are 6.8 um by 0.5 um. The
+   offset is now 3.7 mV sigma (comp_offset at tt, 30 samples), of which the
+   input pairs give about 2.4 mV. This is still above the 2 mV of the
+   specification, so the entry stays open.
+
+3.16 Static current of the winning side
+   Without the PMOS latch the winning node rises only to cs, and the tail
+   current flowed through the losing side until the strobe fell. The
+   comparator drew 1.56 uW at ff_hot (comp). A tail 2 um long, or a 30 kohm
+   rppd in series with the tail, brought this to 1.15 or 1.17 uW, while the
+   decision at ss_cold took 11.6 or 10.7 ns. The tail switch is now driven by
+   the NAND of strobe and the two inverter outputs, so it turns off once the
+   comparator has decided. The inverters on dp and dn have 0.3 um by 0.4 um
+   PMOS to limit the current of the one whose input sits between the rails.
+   With 0.5 um by 0.13 um PMOS the comparator still drew 1.43 uW at ff_hot. It
+   has 25 MOS for this. At ff_hot the winning node sags as cs discharges
+   through the losing side, and after about 15 ns its inverter output passes
+   the NAND threshold and turns the tail on once more for about 2 ns. The
+   output latch holds its state through this.
+
+3.17 Timestep too small in quant at strobe and p1s edges, still open
+   With 9.6 um input devices the offset was 3.2 to 3.3 mV sigma (comp_offset
+   at tt, 30 samples), but quant stopped with a timestep too small and trouble
+   with node vcmi at a p1s rising edge, at 2.40 us at ss_cold and, with a 3 um
+   NMOS pair, at 6.40 us at tt. A 0.5 um NMOS at the top of the tail NAND
+   stopped quant at ss_cold at a strobe rising edge. With 6.8 um input devices
+   and a 1 um NMOS there, quant runs through at tt, ss_cold and ff_hot, but
+   with 30 samples at tt it stopped in 7 runs, 4 at a strobe rising edge and 3
+   at a p1s edge. With a 2 um NMOS it stops in 5 runs, 1 at a strobe edge and
+   4 at a p1s edge. The unchanged design stopped in 1 of 30 runs at a p1s
+   edge. The comparators are in reset at p1s edges, while the bootstrapped
+   switches of the summing network turn on (see 4.4).
+
+3.18 Quantizer thresholds under mismatch with the new comparator, still open
+   With the comparator of 3.15, the worst threshold errors of the 25 runs of
+   quant that finished with 30 samples at tt lie between 0.25 and 0.75 Delta
+   (median 0.55 Delta). Seven runs still reach 0.75 Delta, the end of the
+   search, where every finished run ended before. An offset of 3.7 mV sigma
+   is 0.39 Delta at the comparator, so the worst of eight thresholds is
+   expected near 0.6 Delta.
+
 4. Integration
 ==============
 

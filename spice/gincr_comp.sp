@@ -9,19 +9,18 @@
 * ------------------------------------------------------------------------------
 * rst is the NAND of strobe, dpb and dnb, so the tail turns off as soon as
 * either inverter output falls, and the losing side draws no current for the
-* rest of the strobe. The long NMOS at the top of the stack spreads the tail
-* turn-on over about 1 ns, and dp and dn stay within 50 mV of vss. A tail
-* that turned on in 0.3 ns pulled them to -0.65 V through the channel charge
-* of the input pairs, and the decision followed the reset and latch devices.
-* A 0.5 um NMOS there stopped quant at ss_cold with a timestep too small at
-* a strobe edge.
+* rest of the strobe. The long NMOS at the top of the stack slows the tail
+* turn-on. A tail that turned on in 0.3 ns pulled dp and dn to -0.65 V
+* through the channel charge of the input pairs, and the decision followed
+* the reset and latch devices. With 0.5 um and 1 um NMOS there, quant stopped
+* with a timestep too small at strobe edges (see the design failures).
 *
 * rsd is the complement of strobe alone and drives the reset devices,
 * because rst rises again once the comparator has decided.
 xmsp   rst   strobe vdd  vdd   sg13_lv_pmos w=0.5u  l=0.13u ng=1
 xmpp   rst   dpb   vdd   vdd   sg13_lv_pmos w=0.5u  l=0.13u ng=1
 xmnp   rst   dnb   vdd   vdd   sg13_lv_pmos w=0.5u  l=0.13u ng=1
-xmsn   rst   strobe sa   vss   sg13_lv_nmos w=0.3u  l=1u    ng=1
+xmsn   rst   strobe sa   vss   sg13_lv_nmos w=0.3u  l=2u    ng=1
 xmpn   sa    dpb   sb    vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
 xmnn   sb    dnb   vss   vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
 xmdp   rsd   strobe vdd  vdd   sg13_lv_pmos w=1u    l=0.13u ng=1
