@@ -63,11 +63,15 @@ cw_l1p  l1p  0     5f
 cw_l1n  l1n  0     5f
 cw_l2p  l2p  0     5f
 cw_l2n  l2n  0     5f
-cw_ctlxp ctlxp 0   2f
-cw_ctlxn ctlxn 0   2f
-cw_topxp topxp 0   3f
-cw_topxn topxn 0   3f
-cw_botxp botxp 0   3f
-cw_botxn botxn 0   3f
+
+* Bootstrap nodes as extracted from the same driver in the drawn first
+* integrator. The 2 to 3 fF first estimated left the turn-off loop of ctl and
+* top so fast that the simulator stopped at p1s edges.
+cw_ctlxp ctlxp 0   70f
+cw_ctlxn ctlxn 0   70f
+cw_topxp topxp 0   95f
+cw_topxn topxn 0   95f
+cw_botxp botxp 0   95f
+cw_botxn botxn 0   95f
 
 .ends gincr_sum
