@@ -200,6 +200,19 @@ was made. Figures name the bench that showed them.
    then within 0.05 Delta of their targets at tt, ss_cold and ff_hot
    (quant). The isolation capacitors lower the summing gain to 0.075.
 
+3.9 Second integrator slower at ff_hot after the reset change
+   With the reset of 4.2, int2_settle gave 350.75 ns and a 5.1% gain error
+   of the v2 update at ff_hot. The cause was in the bench. It clocked the
+   OTA2 common-mode refresh with p2, which is held low through the reset
+   cycle, instead of the ungated p2s that the converter uses, and the
+   operating point left the output common mode at 0.017 V, where the
+   negative output saturated. With p2s on the refresh and four more reset
+   cycles before the first transfer, as the converter has from power-up,
+   int2_settle gives 199.25, 216.25 and 239.75 ns and 0.98, 0.79 and 0.63%
+   at ff_hot, tt and ss_cold. The refresh capacitors (50 fF against 100 fF of
+   sense) move the common mode by about a fifth of its error per cycle, so
+   the loop needs about five cycles from a cold start.
+
 3.10 Comparator decided against its input
    The lean comparator first set its output latch through one NMOS on lp and
    one on ln, with drains at out and qb. It then decided against its last
@@ -370,19 +383,6 @@ was made. Figures name the bench that showed them.
    10 minutes in CI and their rows stay unmet. Fewer edges in the clock
    generator and fewer devices in the DAC drivers and comparators are the
    next steps.
-
-3.9 Second integrator slower at ff_hot after the reset change
-   With the reset of 4.2, int2_settle gave 350.75 ns and a 5.1% gain error
-   of the v2 update at ff_hot. The cause was in the bench. It clocked the
-   OTA2 common-mode refresh with p2, which is held low through the reset
-   cycle, instead of the ungated p2s that the converter uses, and the
-   operating point left the output common mode at 0.017 V, where the
-   negative output saturated. With p2s on the refresh and four more reset
-   cycles before the first transfer, as the converter has from power-up,
-   int2_settle gives 199.25, 216.25 and 239.75 ns and 0.98, 0.79 and 0.63%
-   at ff_hot, tt and ss_cold. The refresh capacitors (50 fF against 100 fF of
-   sense) move the common mode by about a fifth of its error per cycle, so
-   the loop needs about five cycles from a cold start.
 
 6. Layout
 =========
