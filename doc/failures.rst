@@ -145,6 +145,43 @@ was made. Figures name the bench that showed them.
    generator, in int1_offset, int1_settle and sample_span, and both samples
    then finish (0.21 and 0.24 mV).
 
+2.13 Noise bench on the amplifier schematic instead of the drawn block
+   Once int1 was drawn, int1_noise still instantiated the OTA1 schematic
+   with its own capacitors and no switches, so the noise rows were not taken
+   from the extraction. The bench now holds the whole gincr_int1 in p2 at DC
+   (p2, p2d and p2s high, p1, p1d and int_rst low, every sel high), so the
+   extracted netlist is simulated, and it still reads v(xdut.vgp, xdut.vgn)
+   as onoise. The virtual ground and cmfb get their operating point from
+   1e15 H inductors, as before. The transfer and reference switches are now
+   in the .noise, and their thermal noise is counted both in the wideband
+   part and in 4kT/Cs, so the estimate errs high. A .noise run of the same
+   deck at tt with per-device output put 29% of the sampled wideband
+   variance of v_g (88.4 uV rms a sample) in those 20 switch devices, about
+   3.4 uV of the 6.4 uV wideband part at N = 256.
+
+   The figures of ``signoff sim signoff/gincr.toml int1_noise --corner
+   tt,ss_cold,ff_hot -j 1`` with the schematic bench and with the extracted
+   block are listed below, in uV rms.
+
+   ========  =========  =========  =========  =========
+   Corner    N = 256    N = 256    N = 64     N = 64
+             schematic  extracted  schematic  extracted
+   ========  =========  =========  =========  =========
+   tt        11.55      11.60      19.92      20.03
+   ss_cold   10.96      11.11      18.68      19.04
+   ff_hot    12.52      12.48      21.88      21.77
+   ========  =========  =========  =========  =========
+
+   The flicker at v_g at 1 Hz moves by less than 0.01 uV/sqrt(Hz) (2.47, 2.41
+   and 2.58 uV/sqrt(Hz) at tt, ss_cold and ff_hot). The wideband part at
+   N = 256 rises at tt (6.32 to 6.40 uV) and ss_cold (6.01 to 6.28 uV) and
+   falls at ff_hot (6.85 to 6.76 uV) although the switches add to it, so the
+   amplifier's own part is lower in this bench, which also carries the
+   extracted capacitance at v_g and the int2 and summing loads on v1. The
+   current noise part at ff_hot rises from 0.39 to 0.49 uV at N = 256. Both
+   rows still hold at every corner, and the stretch row of 10 uV is still
+   missed.
+
 3. Second integrator and quantizer
 ==================================
 
