@@ -255,6 +255,38 @@ def reset_levels(runs, vdd):
 
 
 # ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+def run_decks(folder, decks):
+    """Run each deck in a folder of its own, side by side, and return the logs.
+
+    A run that exits non-zero raises, and every run still going is stopped.
+    """
+    processes = {}
+    try:
+        for key, text in decks.items():
+            run = Path(folder, key)
+            run.mkdir(parents=True, exist_ok=True)
+            (run / "run.sp").write_text(text)
+            log = open(run / "run.log", "w")
+            processes[key] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log,
+                                               stderr=subprocess.STDOUT), log)
+        logs = {}
+        for key, (process, log) in processes.items():
+            code = process.wait()
+            log.close()
+            if code != 0:
+                raise ConversionError(f"ngspice exited {code} on {key}")
+            logs[key] = Path(folder, key, "run.log").read_text(errors="replace")
+        return logs
+    finally:
+        for process, log in processes.values():
+            if process.poll() is None:
+                process.kill()
+            log.close()
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 def main(argv):
@@ -273,28 +305,13 @@ def main(argv):
         print("convert.py: build/seq/gincr_seq_wrap.so is missing (make seq)", file=sys.stderr)
         return 1
 
-    processes, started = {}, time.time()
+    started = time.time()
     try:
-        for key, x in INPUTS.items():
-            run = folder / key
-            run.mkdir(parents=True, exist_ok=True)
-            (run / "run.sp").write_text(deck(n, x, header, netlist, root, vdd))
-            log = open(run / "run.log", "w")
-            processes[key] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log,
-                                               stderr=subprocess.STDOUT), log)
-        runs = {}
-        for key, (process, log) in processes.items():
-            code = process.wait()
-            log.close()
-            text = (folder / key / "run.log").read_text(errors="replace")
-            if code != 0:
-                raise ConversionError(f"ngspice exited {code} on {key}")
-            runs[key] = read_log(text)
+        decks = {key: deck(n, x, header, netlist, root, vdd) for key, x in INPUTS.items()}
+        runs = {key: read_log(text) for key, text in run_decks(folder, decks).items()}
         elapsed = time.time() - started
         result = figures(n, runs, vdd)
     except ConversionError as error:
-        for process, _ in processes.values():
-            process.kill()
         print(f"convert.py: {error}", file=sys.stderr)
         return 1
 

@@ -12,7 +12,6 @@ normal conversion, free of the supply ramp and the reset.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -195,21 +194,9 @@ def main(argv):
     try:
         text = Path(netlist).read_text() + convert.parent_text(root)
         total, blocks = block_counts(subcircuits(text))
-        processes = {}
-        for key, stop in (("short", START_US), ("long", START_US + CYCLES)):
-            run = folder / key
-            run.mkdir(parents=True, exist_ok=True)
-            (run / "run.sp").write_text(speed_deck(stop, header, netlist, root))
-            log = open(run / "run.log", "w")
-            processes[key] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log,
-                                               stderr=subprocess.STDOUT), log)
-        counters = {}
-        for key, (process, log) in processes.items():
-            code = process.wait()
-            log.close()
-            if code != 0:
-                raise SpeedError(f"ngspice exited {code} on the {key} run")
-            counters[key] = read_rusage((folder / key / "run.log").read_text(errors="replace"))
+        decks = {key: speed_deck(stop, header, netlist, root)
+                 for key, stop in (("short", START_US), ("long", START_US + CYCLES))}
+        counters = {key: read_rusage(text) for key, text in convert.run_decks(folder, decks).items()}
         result = per_cycle(counters["short"], counters["long"], CYCLES)
     except (SpeedError, convert.ConversionError) as error:
         print(f"speed.py: {error}", file=sys.stderr)

@@ -240,3 +240,69 @@ the fix and the covering run.
      - Minor
      - The model adds a seeded 1/f sequence at v_g.
      - The model is not built yet. Listed in signoff/pending.
+
+3. Crossed corners
+==================
+
+Each block's shortest benches were run once outside CI, by ``make
+crossed``, at corners where the specification's ranges cross: slow process
+at 0 C with 1.32 V (ss_0c_1v32) and at 70 C with 1.08 V (ss_70c_1v08), fast
+process at 70 C with 1.08 V (ff_70c_1v08) and at 0 C with 1.32 V
+(ff_0c_1v32), and passives against transistors (ss MOS at 1.08 V and 0 C
+with the best-case resistors and capacitors, ss_cold_bcs, and ff MOS at
+1.32 V and 70 C with the worst case, ff_hot_wcs). The locked corners stay as
+they are. The table gives the worst figure of the six with its corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 22 32
+
+   * - Bench
+     - Worst figure
+     - Corner
+     - What failed first, and the fix
+   * - bias_start
+     - start-up 4.15 us (limit 10), vcmi 0.285 to 0.321 V
+     - ss_70c_1v08
+     - Nothing.
+   * - clkgen
+     - phase-2 to phase-1 gap 2.32 ns, p2 held below 1.3 mV in reset,
+       strobe high at least 18.0 ns, 18.9 uW
+     - ss_cold_bcs, ff_hot_wcs
+     - p2 pulsed in the reset cycle at ff_70c_1v08 and ff_0c_1v32, because
+       the bench raised int_rst after p2 rose there (fixed in the bench). The
+       gap was 1.33 ns at ss_cold_bcs, where the R C delays are short and the
+       gates slow, so the p1 delay resistor was lengthened.
+   * - comp
+     - decision on 1 mV in 9.36 ns (limit 10), 0.68 uW
+     - ss_cold_bcs, ff_hot_wcs
+     - Nothing.
+   * - int2_settle
+     - 263.25 ns, 0.94% update error (1% in 350 ns)
+     - ss_70c_1v08, ff_hot_wcs
+     - Nothing.
+   * - int2_loop
+     - phase margin 67.7 deg, common-mode 116.9 deg
+     - ff_70c_1v08, ff_0c_1v32
+     - The operating point at ss_70c_1v08 found no solution. The bench now
+       starts it near the settled outputs (a nodeset), which leaves the
+       figures of the locked corners unchanged.
+   * - int1_settle
+     - 270.7 ns on the layout (limit 350)
+     - ff_70c_1v08
+     - Nothing.
+   * - int1_loop
+     - phase margin 63.7 deg (limit 60), common-mode 88.8 deg (limit 45)
+     - ss_0c_1v32, ss_cold_bcs
+     - Nothing.
+   * - quant
+     - thresholds within 0.15 Delta at ff_hot_wcs, within 0.05 Delta at the
+       other five
+     - ff_hot_wcs
+     - The outer threshold misses the aim of 0.1 Delta by one step of the
+       search. It is listed in signoff/pending, because the loop tolerates
+       scale errors of 0.7 to 1.4 and no row reads it.
+
+The runs are those of ``make crossed`` (``signoff sim build/crossed/gincr.toml
+BENCH`` at the six corners) on the design of this landing, with the first
+integrator taken from its layout.

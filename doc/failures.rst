@@ -350,6 +350,15 @@ was made. Figures name the bench that showed them.
    is 0.39 Delta at the comparator, so the worst of eight thresholds is
    expected near 0.6 Delta.
 
+3.19 Summing bootstrap nodes loaded far too lightly
+   The bootstrapped switches of the summing network carried 2 to 3 fF of
+   estimated load on their loop nodes. The extraction of the same driver in
+   the drawn first integrator gives 70 fF on ctl and 85 to 105 fF on top and
+   bot, mostly the boost capacitor's plates and their wiring. The summing
+   network now carries those values. quant still gives every threshold
+   within 0.05 Delta at tt, ss_cold and ff_hot, and its 30-sample run at tt
+   still stops in 5 runs, so the stops of 3.17 have another cause.
+
 4. Integration
 ==============
 
@@ -399,6 +408,16 @@ was made. Figures name the bench that showed them.
    nodes each feed one inverter, runs the same deck through 4 us at
    ss_cold.
 
+4.7 Converter stops in the strobe window
+   With the comparator of 23 MOS, the 0 V conversion stopped with a timestep
+   too small and no node named at 251.5 us of convert256 at tt and at
+   35.5 us of convert64 at ss_cold (an earlier clock generator stopped the
+   same run at 59.5 us, as p1s fell). Both stops fall within the strobe
+   window, and a run that saved every node showed no digital event there.
+   A limit of 30 Newton iterations a time point instead of 10 stopped the
+   ss_cold run at the same instant, so the stop is not a matter of
+   iterations, and the setting was not kept.
+
 5. Simulation time
 ==================
 
@@ -420,6 +439,17 @@ was made. Figures name the bench that showed them.
    10 minutes in CI and their rows stay unmet. Fewer edges in the clock
    generator and fewer devices in the DAC drivers and comparators are the
    next steps.
+
+5.2 Converter simulation time after the rework
+   ``make speed`` times ten cycles after the integrator reset at tt. The
+   first landing's converter took 37.07 s a cycle with 837 MOS, 762
+   accepted time points a cycle, 29.1% of points rejected and 4.20 Newton
+   iterations a point. The lean clock generator alone brought it to 33.66 s,
+   the lean comparators to 10.38 s, and the first integrator without its own
+   CMFB phase generator and with the shared driver inverter to 7.06 s with
+   547 MOS, 561 accepted points, 27.7% rejected and 3.92 iterations a point
+   (all on the schematic). Every clock edge still costs 40 to 80 time points,
+   so the 240 points a cycle of the plan are not reached.
 
 6. Layout
 =========

@@ -122,3 +122,26 @@ def test_main_fails_without_signoff_environment():
                              env={"PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
     assert process.returncode != 0
     assert " = " not in process.stdout
+
+
+# ------------------------------------------------------------------------------
+# Runs side by side
+# ------------------------------------------------------------------------------
+DIVIDER = ("divider\nv1 a 0 1\nr1 a b {top}\nr2 b 0 3k\n"
+           ".control\nop\nprint v(b)\n.endc\n.end\n")
+
+
+def test_runs_return_each_log(tmp_path):
+    # 1 V over 1k and 3k gives 0.75 V, over 3k and 3k gives 0.5 V.
+    logs = convert.run_decks(tmp_path, {"one": DIVIDER.format(top="1k"),
+                                        "two": DIVIDER.format(top="3k")})
+    assert set(logs) == {"one", "two"}
+    assert "v(b) = 7.500000e-01" in logs["one"]
+    assert "v(b) = 5.000000e-01" in logs["two"]
+    assert (tmp_path / "two" / "run.sp").exists()
+
+
+def test_failed_run_raises(tmp_path):
+    broken = "broken\nv1 a 0 1\nx1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(convert.ConversionError, match="exited 1 on bad"):
+        convert.run_decks(tmp_path, {"good": DIVIDER.format(top="1k"), "bad": broken})
