@@ -37,6 +37,9 @@ PROBES = {
     "ota2_vgn": "xdut.xint2.vgn",
     "ota2_tail": "xdut.xint2.xota.tail",
 }
+# A drawn first integrator is extracted flat, and its inner net xota/tail
+# becomes xota_tail.
+FLAT_PROBES = {"ota1_tail": "xdut.xint1.xota_tail"}
 PROBE_CYCLES = ("n", "1", "2", "3")   # phi2 of the reset cycle, then cycles 1 to 3
 
 
@@ -156,15 +159,25 @@ def circuit(n, x, header, netlist, root):
     ]
 
 
+def probes(netlist_text):
+    """Probe nodes, with the flat names where the netlist holds a flat first integrator."""
+    nodes = dict(PROBES)
+    for name, node in FLAT_PROBES.items():
+        if re.search(rf"(?m)\s{re.escape(node.rsplit('.', 1)[1])}(\s|$)", netlist_text):
+            nodes[name] = node
+    return nodes
+
+
 def deck(n, x, header, netlist, root, vdd):
     """One conversion at input x, reading its figures with measures."""
     stop = stop_us(n)
     bits = " ".join(bit_names())
+    nodes = probes(Path(netlist).read_text())
     lines = circuit(n, x, header, netlist, root) + [
         ".control",
         "save v(done) v(result_n256) " + " ".join(f"v({bit})" for bit in bits.split())
         + " i(vdd) v(vrefp) v(vrefn) v(xdut.int_rst) "
-        + " ".join(f"v({node})" for node in PROBES.values()),
+        + " ".join(f"v({node})" for node in nodes.values()),
         f"tran 20n {stop}u 0 20n uic",
         f"meas tran t_done when v(done)={vdd / 2} rise=1",
         f"meas tran t_start when v(xdut.int_rst)={vdd / 2} fall=1",
@@ -179,7 +192,7 @@ def deck(n, x, header, netlist, root, vdd):
         lines.append(f"meas tran b_{bit} find v({bit}) at=$&t_end")
     for index, cycle in enumerate(PROBE_CYCLES):
         lines.append(f"let t_probe = t_first + {index - 1}u + 0.99u")
-        for name, node in PROBES.items():
+        for name, node in nodes.items():
             lines.append(f"meas tran {name}_{cycle} find v({node}) at=$&t_probe")
     lines += [
         "echo \"gincr_done\"",
