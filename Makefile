@@ -89,8 +89,14 @@ crossed: seq layout build/crossed/gincr.toml
 	  $(SIGNOFF) sim build/crossed/gincr.toml $$bench --corner $(CROSSED_CORNERS) >> build/crossed.log 2>&1 || status=1; \
 	done; cat build/crossed.log; exit $$status
 
-convert: seq layout
-	$(SIGNOFF) sim signoff/gincr.toml convert256 --corner tt
+# convert256 is bounded at 10 minutes for CI, so the whole conversion runs
+# from a copy of the configuration with a 4-hour bound.
+build/long/gincr.toml: signoff/gincr.toml
+	mkdir -p build/long
+	sed 's/^minutes    = 10$$/minutes    = 240/' $< > $@
+
+convert: seq layout build/long/gincr.toml
+	$(SIGNOFF) sim build/long/gincr.toml convert256 --corner tt
 
 clean:
 	rm -rf build

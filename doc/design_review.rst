@@ -35,21 +35,21 @@ that printed it. Figures come from the schematic with estimated wire loads.
      - convert64 prints the OTA1 and OTA2 input common mode against vcmi
        (``ota1_cm_mv``, ``ota2_cm_mv``) and the tail Vsd (``ota1_vsd_min_v``,
        ``ota2_vsd_min_v``) in phase 2 of the reset cycle and cycles 1 to 3,
-       at every corner. That run stops at its 10-minute bound in CI before
-       cycle 1, so the covering run is open. A run by hand of its +0.3 V deck
-       to 12 us at tt gave input common modes within +5.8 mV (OTA1) and
-       -6.5 mV (OTA2) of vcmi and tail Vsd of at least 0.42 V and 0.49 V in
-       those four phases. The same run at ss_cold stopped at 2 us (design
-       failure 4.6).
+       at every corner. In CI at ff_hot (first integrator extracted) they are
+       -10.7 mV and +1.7 mV, with tail Vsd of at least 0.647 V and 0.665 V.
+       A run at tt with the integrator's schematic gave +7.0 mV and -7.5 mV
+       and 0.42 V and 0.49 V. At tt and ss_cold the CI runs stop before they
+       print (design failure 4.7), so the covering run is open there.
    * - R2
      - Settling budgeted at typical with no margin takes 426 ns at ss_cold
        against 350 ns.
      - Serious
      - Budget set at ss_cold with worst-case capacitors, GBW of at least
        7.2 MHz there with the real phase-2 load.
-     - int1_settle at every corner, row settle: 208.5 ns at ss_cold,
-       282.5 ns at ff_hot and 206.2 ns at tt (``signoff run`` in CI,
-       schematic). The aim of 300 ns at ss_cold is met.
+     - int1_settle at every corner, row settle, on the extracted layout of
+       the first integrator: 168.4 ns at tt, 256.9 ns at ss_cold and
+       250.7 ns at ff_hot (``signoff run`` in CI). The aim of 300 ns at
+       ss_cold is met.
    * - R3
      - The ladder current through 50 ohm on the DAC reference pins gives a
        0.6 mV gain error at +-0.3 V.
@@ -57,9 +57,9 @@ that printed it. Figures come from the schematic with estimated wire loads.
      - Separate ladder reference pins (vrefp_q, vrefn_q). The DAC pins are
        decoupled on the bench with 20 ohm of source and 200 pF.
      - convert64 prints ``vref_shift_uv``, the change of the average vrefp
-       minus vrefn between the three conversions (limit 100 uV). The bench
-       stops at its 10-minute bound in CI, so this figure does not exist yet
-       and the covering run is open.
+       minus vrefn between the three conversions (limit 100 uV): 7.2 uV at
+       ff_hot in CI, and 7 uV at tt with the integrator's schematic. At tt
+       and ss_cold the CI runs stop before they print (design failure 4.7).
    * - R4
      - Eight comparators lower the summing gain to 0.10 to 0.15 and their
        kickback moves the floating summing node by 0.25 to 0.4 V.
@@ -83,10 +83,11 @@ that printed it. Figures come from the schematic with estimated wire loads.
      - p2 is gated off while int_rst is high. The loop benches report the
        worst margin over the phase-1, phase-2 and reset configurations.
      - int1_loop and int2_loop at every corner, rows loop1, loop1_cm, loop2
-       and loop2_cm. The worst margins are 63.6 degrees (OTA1, ff_hot),
-       81.4 degrees (OTA1 common mode, ss_cold), 68.8 degrees (OTA2, ff_hot)
+       and loop2_cm. The worst margins are 64.8 degrees (OTA1, ff_hot),
+       94.8 degrees (OTA1 common mode, ss_cold), 68.8 degrees (OTA2, ff_hot)
        and 117.8 degrees (OTA2 common mode, ff_hot) in ``signoff run`` in
-       CI.
+       CI, on the schematic of each amplifier, whose loops the benches
+       break.
    * - R6
      - A tenth-width OTA1 input pair moves only flicker noise and is not
        caught. A patch inside the drawn first integrator never reaches the
@@ -97,24 +98,22 @@ that printed it. Figures come from the schematic with estimated wire loads.
        unit capacitor wired to its neighbour, a Smart-DEM that picks the
        largest weights.
      - ``signoff run signoff/gincr.toml`` plants bias_no_startup (row
-       startup) and shows it caught. The other three faults come with the
-       model, the layout and the logic bench, and are listed in
-       signoff/pending.
+       startup) and ``signoff run signoff/gincr_int1.toml`` plants
+       dac_neighbour in the layout script (lvs), and both show the fault
+       caught in CI. The Cint2 and Smart-DEM faults come with the model and
+       the logic bench, and are listed in signoff/pending.
    * - R7
      - convert256 as one process takes 40 to 65 minutes.
      - Serious
      - convert256 and convert64 run their three inputs as three ngspice
        processes side by side.
-     - Not met. The first landing measured 47 s per simulated clock cycle
-       for the whole converter at tt before the quantizer's gate isolation
-       (Gear, reltol 1e-4, 16 us in 747 s) and 97 s per cycle after it
-       (11.5 us in 1119 s, with other runs on the machine), against the
-       3 to 5 s that the architecture assumed. One convert64 process then needs one
-       to two hours and one convert256 process four to seven, so both benches
-       are bounded at 10 minutes and rows convert_typ, convert and power stay
-       unmet (design failure 5.1). The whole CI run on 8 cores, a clean clone
-       with these bounds, took 17 min 14 s on an otherwise idle machine, and
-       27 min 19 s for the final commit with two other simulations running.
+     - Not met for convert256. ``make speed`` gives 7.06 s a cycle with the
+       first integrator's schematic and 23.05 s with its extraction (design
+       failure 5.3), so one convert256 process needs about 100 minutes of a
+       core and the bench is bounded at 10 minutes in CI, where row
+       convert_typ stays unmet. convert64 runs its three processes per
+       corner in about 40 minutes of CI. The whole CI run on 8 cores, on a
+       clean clone of this landing, took 41 minutes.
    * - R8
      - The residue bound of 2 x 60 uV was understated above 0.375 V.
      - Minor
@@ -171,9 +170,11 @@ the fix and the covering run.
        schematic). Before: 837 MOS, 37.07 s a cycle, 762 accepted time
        points a cycle, 29.1% rejected, 4.20 iterations a point. After:
        547 MOS, 7.06 s a cycle, 561 accepted points, 27.7% rejected, 3.92
-       iterations a point. The bar of 8 s is met. The plan's 6 s and 240
-       points a cycle are not, because every clock edge still costs 40 to
-       80 time points.
+       iterations a point. The bar of 8 s is met on the schematic. With the
+       first integrator extracted (616 MOS, its dummies included) the same
+       run gives 23.05 s a cycle, 673 accepted points, 26.8% rejected and
+       3.73 iterations a point (design failure 5.3), so the bar is missed
+       there, and the plan's 6 s and 240 points a cycle are not reached.
    * - L2
      - The noise bench referred the amplifier's noise through the
        continuous-time gain and counted it three times over.
@@ -202,7 +203,9 @@ the fix and the covering run.
      - Serious
      - The cause was in the first clock generator (design failure 4.6),
        which the lean one replaces.
-     - convert64 at ss_cold in CI.
+     - convert64 at ss_cold in CI runs past 2 us, but its +0.3 V run stops
+       at 35.55 us in the strobe window (design failure 4.7, open). The
+       0 V and -0.3 V runs converted.
    * - L5
      - int2_settle gave 5.06% update error at ff_hot.
      - Minor
@@ -214,26 +217,32 @@ the fix and the covering run.
    * - L6
      - The summing gain of 0.075 puts the comparator offset at 0.17 Delta.
      - Minor
-     - Open. The quant bench with mismatch (search now +-0.75 Delta) showed
-       comparator offsets far above the two input pairs' 2 mV, from the
-       channel charge kick of the pairs on the reset nodes (design failure
-       3.15).
-     - quant with 30 mismatch samples at tt.
+     - Open. Comparator offsets far above the input pairs' 2 mV came from
+       the reset and latch devices (design failure 3.15). The comparator now
+       has an NMOS latch straight on the pair drains and a tail that turns
+       off once it has decided (25 MOS).
+     - comp_offset with 30 samples at tt: 3.70 mV sigma, against about
+       2 mV. quant with 30 samples at tt (search +-0.75 Delta): worst
+       threshold errors of 0.25 to 0.75 Delta in the 25 runs that finished,
+       and 5 runs stop with a timestep too small (design failures 3.17 and
+       3.18). Listed in signoff/pending.
    * - L7
      - At 8 s a cycle one convert256 process is longer than the default
        30-minute bound.
      - Serious
-     - convert256 sets ``minutes = 60`` and convert64 ``minutes = 30``.
-     - CI wall time on 8 cores.
+     - convert64 sets ``minutes = 75``. convert256 is bounded at 10
+       minutes, because at 23 s a cycle it cannot finish in CI.
+     - CI on a clean clone took 41 minutes on 8 cores.
    * - L8
      - The device budget did not close.
      - Minor
      - Allowance of 530 MOS split by block.
-     - ``make speed``: comparators 184 (allowance 160), DAC drivers 96 (96),
-       clock generator 48 (50), rest of int1 123 (125), int2, summing
-       network and bias 96 (99), 547 in all. The comparators are over by
-       three devices each, the reset of the pair drains (design failure
-       3.15) and the two inverters that keep their load equal (3.10).
+     - ``make speed`` on the schematic before the last comparator change:
+       comparators 184 (allowance 160), DAC drivers 96 (96), clock
+       generator 48 (50), rest of int1 123 (125), int2, summing network and
+       bias 96 (99), 547 in all. The final design has comparators of 25 MOS
+       (200), a clock generator of 52 with the p1s buffer, and the extracted
+       first integrator of 268 with its dummies, 616 in all.
    * - L10
      - White per-sample noise in the model would pass the 88 dB stretch row
        falsely.

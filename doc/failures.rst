@@ -408,7 +408,7 @@ was made. Figures name the bench that showed them.
    nodes each feed one inverter, runs the same deck through 4 us at
    ss_cold.
 
-4.7 Converter stops in the strobe window
+4.7 Converter stops in the strobe window, still open
    With the comparator of 23 MOS, the 0 V conversion stopped with a timestep
    too small and no node named at 251.5 us of convert256 at tt and at
    35.5 us of convert64 at ss_cold (an earlier clock generator stopped the
@@ -416,7 +416,10 @@ was made. Figures name the bench that showed them.
    window, and a run that saved every node showed no digital event there.
    A limit of 30 Newton iterations a time point instead of 10 stopped the
    ss_cold run at the same instant, so the stop is not a matter of
-   iterations, and the setting was not kept.
+   iterations, and the setting was not kept. With the comparator of 25 MOS
+   and the first integrator extracted, CI stopped the +0.3 V run of
+   convert64 the same way at 19.54 us at tt and 35.55 us at ss_cold, while
+   ff_hot converted all three inputs. The cause is still open.
 
 5. Simulation time
 ==================
@@ -450,6 +453,20 @@ was made. Figures name the bench that showed them.
    547 MOS, 561 accepted points, 27.7% rejected and 3.92 iterations a point
    (all on the schematic). Every clock edge still costs 40 to 80 time points,
    so the 240 points a cycle of the plan are not reached.
+
+5.3 The extracted first integrator triples the cost of a cycle
+   With gincr_int1 taken from its layout, ``make speed`` at tt gives
+   23.05 s a cycle, against 7.06 s on the schematic, with 616 MOS (268 of
+   them in the drawn integrator, its dummies included), 673 accepted time
+   points a cycle, 26.8% rejected and 3.73 iterations a point. The time per
+   Newton iteration rose from 2.3 to 6.7 ms. The extraction adds 2686
+   coupling capacitors, 2272 of them below 1 fF, and device load fell from
+   90% to 81% of the time, so the larger matrix is the first suspect. One
+   N = 256 conversion then needs about 100 minutes of a core, so convert256
+   cannot finish in CI, and its row stays unmet. A reduced extraction, with
+   the smallest couplings lumped to ground on nets where they do not matter,
+   is the next step. It can be given to the sign-off as the block's own
+   extracted netlist.
 
 6. Layout
 =========
@@ -561,9 +578,9 @@ xota_zp, zn        19.3 fF        0.02 fF
 The benches of signoff/gincr.toml give the figures below with gincr_int1
 taken from its layout (``signoff sim signoff/gincr.toml BENCH --corner
 tt,ss_cold,ff_hot -j 1``, and ``--samples 30`` at tt for int1_offset).
-int1_loop and int1_noise instantiate gincr_ota1 with their own capacitors
-and switches, not gincr_int1, so they still simulate the schematic of the
-amplifier.
+int1_loop instantiates gincr_ota1 with its own capacitors and switches,
+because it breaks the loops inside the amplifier, so it still simulates the
+schematic of the amplifier. int1_noise instantiates gincr_int1 (2.13).
 
 ============ ================= ========== ========== ========== ================
 Bench        Figure            tt         ss_cold    ff_hot     Limit
@@ -572,8 +589,8 @@ int1_settle  t_settle_ns       168.4      256.9      250.7      at most 350
 sample_span  error_uv          24.1       14.5       40.0       at most 50
 int1_loop    pm_deg            70.9       68.3       64.8       at least 60
 int1_loop    cm_pm_deg         103.3      94.8       105.1      at least 45
-int1_noise   vn256_uv          11.55      10.96      12.52      at most 15
-int1_noise   vn64_uv           19.92      18.68      21.88      at most 30
+int1_noise   vn256_uv          11.60      11.11      12.48      at most 15
+int1_noise   vn64_uv           20.03      19.04      21.77      at most 30
 int1_offset  offset_mv         0.574                            at most 4
 ============ ================= ========== ========== ========== ================
 

@@ -22,30 +22,33 @@ gincr is a second-order incremental ADC for the ECG and EEG channel of a wearabl
 
 ## 1. Results
 
-The table below gives every row of the specification with its latest figure. Each figure names the run that made it. The first integrator is drawn, and the rows whose benches instantiate gincr_int1 (offset, settle, span) come from its extracted netlist. int1_noise and int1_loop instantiate the OTA1 schematic with their own switches and capacitors. The other blocks are simulated as schematics with estimated wire loads.
+The table below gives every row of the specification with its latest figure. The first integrator is drawn, and every bench that instantiates it simulates its extracted netlist (capacitance only). int1_loop breaks the loops inside OTA1 and therefore instantiates the amplifier's schematic. The other blocks are schematics with estimated wire loads. Noise figures are estimates from .noise, since ngspice has no periodic noise analysis.
 
 | Row | Limit | Figure | Where | Run | Source |
 |---|---|---|---|---|---|
-| convert_typ, N = 256 error at +-0.3 V | at most 0.5 mV | not measured, the bench stops at its 10-minute bound | tt | CI | schematic |
-| convert, N = 64 error at +-0.3 V | at most 0.5 mV | not measured, as above | all | CI | schematic |
-| power at 1.2 V, 27 C | at most 300 uW | not measured, as above | tt | CI | schematic |
-| offset, 30 mismatch samples | at most 4 mV | 0.574 mV (worst sample), transistor mismatch only | tt | `signoff sim` | layout |
-| noise256 | at most 15 uV | 12.52 uV | ff_hot (worst) | `signoff sim` | OTA1 schematic, estimate from .noise |
-| noise64 | at most 30 uV | 21.88 uV | ff_hot (worst) | `signoff sim` | OTA1 schematic, estimate from .noise |
-| settle, 0.1% of a full DAC step | at most 350 ns | 256.9 ns | ss_cold (worst) | `signoff sim` | layout |
-| span, sampled-voltage error at 1.08 V, 0 C | at most 50 uV | 39.97 uV | ff_hot process (worst) | `signoff sim` | layout |
-| loop1, OTA1 phase margin | at least 60 deg | 64.75 deg | ff_hot (worst) | `signoff sim` | OTA1 schematic |
-| loop1_cm, OTA1 common-mode phase margin | at least 45 deg | 94.81 deg | ss_cold (worst) | `signoff sim` | OTA1 schematic |
-| loop2, OTA2 phase margin | at least 60 deg | 68.8 deg | ff_hot (worst) | CI | schematic |
+| convert_typ, N = 256 error at +-0.3 V | at most 0.5 mV | unmet, the bench stops at its 10-minute bound (23 s of CPU a cycle) | tt | CI | extracted int1 |
+| convert, N = 64 error at +-0.3 V | at most 0.5 mV | 0.0128 mV at ff_hot; unmet at tt and ss_cold, where the +0.3 V run stops with a timestep too small | all | CI | extracted int1 |
+| power at 1.2 V, 27 C | at most 300 uW | unmet, the tt run stops; 184 uW at ff_hot | tt | CI | extracted int1 |
+| offset, 30 mismatch samples | at most 4 mV | 0.574 mV (worst sample), transistor mismatch only | tt | CI | extracted |
+| noise256 | at most 15 uV | 12.48 uV | ff_hot (worst) | CI | extracted, estimate from .noise |
+| noise64 | at most 30 uV | 21.77 uV | ff_hot (worst) | CI | extracted, estimate from .noise |
+| settle, 0.1% of a full DAC step | at most 350 ns | 256.9 ns | ss_cold (worst) | CI | extracted |
+| span, sampled-voltage error at 1.08 V, 0 C | at most 50 uV | 39.97 uV | ff_hot process (worst) | CI | extracted |
+| loop1, OTA1 phase margin | at least 60 deg | 64.75 deg | ff_hot (worst) | CI | OTA1 schematic |
+| loop1_cm, OTA1 common-mode phase margin | at least 45 deg | 94.81 deg | ss_cold (worst) | CI | OTA1 schematic |
+| loop2, OTA2 phase margin | at least 60 deg | 68.77 deg | ff_hot (worst) | CI | schematic |
 | loop2_cm, OTA2 common-mode phase margin | at least 45 deg | 117.8 deg | ff_hot (worst) | CI | schematic |
 | startup, bias after a supply ramp | at most 10 us | 3.85 us | ss_cold (worst) | CI | schematic |
+| noise256_stretch | at most 10 uV | 12.48 uV, missed | ff_hot | CI | extracted |
 | sndr, inl, agree | | not built | | | model |
 | logic, logic_checked, logic_reset | | not built | | | logic bench |
 | flow_violations, setup_slack, hold_slack, logic_power | | not built | | | flow |
 
-"CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone (the run of 2026-12-20 on the final circuit, 27 min 19 s on 8 cores shared with two other simulations; 17 min 14 s on an otherwise idle machine one commit earlier). Block figures outside the locked rows, such as the quantizer thresholds, are printed by `make covering` and given in the design review.
+"CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone of this landing's circuit (40 min 51 s on 8 cores). The drawn first integrator is also signed off on its own by `signoff run signoff/gincr_int1.toml` (kind analog), which gave SIGNOFF PASS in the same run: no DRC error, an LVS match, settling of 168.4, 256.9 and 250.7 ns at tt, ss_cold and ff_hot on the extraction, 112,877 um2, and the planted layout fault caught. Block figures outside the locked rows, such as the quantizer thresholds and the comparator's decision time, are printed by `make covering`. The crossed corners of `make crossed` are recorded in the design review.
 
-`signoff sim` is `signoff sim signoff/gincr.toml BENCH --corner tt,ss_cold,ff_hot -j 1` (int1_offset: `--corner tt --samples 30 -j 1`) on the layout of the first integrator described in the design failures, section 6.
+The layout of the first integrator, drawn by `make layout` and pictured by `make layout-png`, is shown below.
+
+![gincr_int1 layout](doc/gincr_int1_layout.png)
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. A row that is unmet, or not built yet, stands in `signoff/pending` with its reason, and CI prints that list.
 
@@ -74,19 +77,22 @@ A code converts to volts as x = result Vref / (4 M), with M = (N-1)(N-2)/2, whic
 |---|---|
 | spice/ | one SPICE subcircuit a block, the parents gincr_quant and gincr |
 | rtl/ | sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks, the conversion bench and the noise post script |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| layout/ | Magic Tcl script of the drawn first integrator |
+| benches/ | ngspice decks, the conversion, speed and noise scripts, the crossed corners |
+| signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | tests of the measurement scripts and the sequencer, planted faults |
-| doc/ | design review table and design failures |
+| doc/ | design review, design failures, the layout picture and its script |
 
 ## 4. Use
 
-`signoff` (the project's sign-off command on the chip machine) is required, together with ngspice with d_cosim, Verilator and Icarus Verilog. Only its last line `SIGNOFF PASS` means signed off.
+`signoff` (the project's sign-off command on the chip machine) is required, together with ngspice with d_cosim, Verilator, Icarus Verilog and Magic. Only its last line `SIGNOFF PASS` means signed off.
 
-Convert -0.3, 0 and +0.3 V at the typical corner and N = 256, three ngspice processes side by side. At the present simulation speed this takes four to seven hours, so the target runs a copy of the configuration with an 8-hour bound (`make convert64` does the same at N = 64 in one to two hours):
+Convert -0.3, 0 and +0.3 V at the typical corner and N = 256, three ngspice processes side by side, with the first integrator extracted (about 100 minutes of a core for each, longer than the bench's bound in the configuration):
 
     make convert
 
-Run the tests, the covering block benches and the whole sign-off, as CI does (17 to 27 minutes on 8 cores):
+Run the tests, the covering block benches and the whole sign-off, as CI does (about 41 minutes on 8 cores):
 
     make ci
+
+`make speed` times ten cycles of the converter at tt and prints the seconds a cycle with the device count by block, and `make crossed` runs each block's shortest benches at the crossed corners.
