@@ -41,13 +41,20 @@ covering: seq
 # ------------------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/gincr_int1.gds
+layout: build/layout/gincr_int1.gds build/layout/gincr_int1_sim.spice
 
 build/layout/gincr_int1.gds: $(wildcard layout/*.tcl) layout/extblock.py
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/gincr_int1.tcl > magic.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# The converter benches simulate the extraction with the fingers of each device
+# merged and the couplings between logic nets taken to ground.
+build/layout/gincr_int1_sim.spice: build/layout/gincr_int1.gds layout/extreduce.py
+	rm -f build/extracted/gincr_int1.spice
+	$(SIGNOFF) extract signoff/gincr_int1.toml gincr_int1
+	$(PYTHON) layout/extreduce.py build/extracted/gincr_int1.spice $@
 
 layout-png: build/layout/gincr_int1.gds
 	$(PYTHON_EXE) doc/layout_png.py $< doc/gincr_int1_layout.png

@@ -408,7 +408,7 @@ was made. Figures name the bench that showed them.
    nodes each feed one inverter, runs the same deck through 4 us at
    ss_cold.
 
-4.7 Converter stops in the strobe window, still open
+4.7 Converter stops with no node named
    With the comparator of 23 MOS, the 0 V conversion stopped with a timestep
    too small and no node named at 251.5 us of convert256 at tt and at
    35.5 us of convert64 at ss_cold (an earlier clock generator stopped the
@@ -419,7 +419,29 @@ was made. Figures name the bench that showed them.
    iterations, and the setting was not kept. With the comparator of 25 MOS
    and the first integrator extracted, CI stopped the +0.3 V run of
    convert64 the same way at 19.54 us at tt and 35.55 us at ss_cold, while
-   ff_hot converted all three inputs. The cause is still open.
+   ff_hot converted all three inputs.
+
+   A rerun of the stopped +0.3 V deck at tt that saved every node stopped
+   at the same instant, 38 ns after the clock's falling edge, while p1s was
+   about to fall. The last step had been cut by eight from the smallest
+   step allowed, the path of a Newton iteration that does not converge.
+   ngspice names no node when the unknown that fails is a branch current,
+   judged against abstol, or when an XSPICE code model limits its own
+   input. The sequencer's input bridge accepts 0.1 V or 25% of change per
+   iteration, so a full logic swing within one step needs about ten
+   iterations, the limit of a time point. At a step small enough, the
+   current of a source that drives a capacitive net (C over the step times
+   the rounding of its voltage) also exceeds 10 pA. No single device was
+   traced. The same deck ran through 21 us with any one of three changes:
+   the input limit of code models lifted (convstep=10, convabsstep=10), an
+   absolute current tolerance of 1 nA, or the KLU solver. With reltol 1e-3
+   instead, two of the three runs of convert64 at tt stopped (32.53 us with
+   no node named, 42.01 us at vrefp), so that setting is not used. The
+   simulator settings of every bench now lift the code-model input limit
+   and use abstol=1e-9, and the converter decks use KLU, which breaks
+   .noise and so stays out of the block benches. convert64 then converted
+   all three inputs at tt and at ss_cold within 0.0128 mV, where the same
+   runs had stopped before.
 
 5. Simulation time
 ==================
