@@ -359,61 +359,6 @@ was made. Figures name the bench that showed them.
    within 0.05 Delta at tt, ss_cold and ff_hot, and its 30-sample run at tt
    still stops in 5 runs, so the stops of 3.17 have another cause.
 
-3.20 StrongARM with its input pairs in triode at the decision
-   A PMOS-input StrongARM of 19 MOS, with latch PMOS from dp and dn to lp and
-   ln, latch NMOS on lp and ln and a buffered SR latch, gave 6.0 mV sigma
-   (comp_offset at tt, 30 samples). With the inputs at 0.34 V the tail node
-   sits near 0.85 V, and dp and dn must rise to about the same level before
-   lp and ln reach the NMOS threshold, so the input pairs are in triode when
-   the latch fires. Mismatch on the latch NMOS alone gave 4.2 mV and on the
-   latch PMOS alone 2.1 mV, about half of their threshold difference. Larger
-   latch devices gave 7.4 mV, a reset of dp and dn to vss 9.3 mV, and input
-   devices of 3.4 um by 1 um with a stronger tail 7.5 mV. The comparator is
-   now a two-stage dynamic design. Its preamplifier integrates on dp and dn
-   alone and hands over to the latch at about 0.5 V, where the pairs are
-   still saturated.
-
-3.21 Comparator decided against its last decision with its latch on lp and ln
-   The first StrongARM set its output latch through NMOS gated from lp and ln.
-   Their gate capacitance followed the voltage on their drains, as in 3.10,
-   and the comparator decided against its last decision with 1 mV in (comp at
-   tt). In the two-stage comparator a latch that took its supplies from lp
-   and ln put the load of out on the falling node and left every offset
-   sample at the end of the search. The latch is now set through PMOS gated from lp
-   and ln, which stay off until the decision has been made.
-
-3.22 Latch fired on the reset edge
-   With injection PMOS and latch NMOS both 1 um by 0.3 um, lp and ln fell as
-   soon as reset fell, before dp and dn had moved, and every offset sample
-   ended at the end of the search. The injection PMOS now have ten times the
-   W/L of the latch NMOS, so they release lp and ln when dp and dn reach
-   about 0.5 V.
-
-3.23 Long latch feet lifted lp and ln above vdd
-   A variant with NMOS feet of 0.3 um by 4 um, gated from dp and dn, pulled
-   lp and ln down against the latch PMOS. The feet were long to limit the
-   current of the losing side, and their gate-drain capacitance lifted lp and
-   ln to 1.5 V as dp and dn rose (comp at tt). The variant was dropped.
-
-3.24 Contention current of the latch
-   Until release the latch NMOS conduct against the injection PMOS, and this
-   current is most of the comparator's power. With NMOS of 2 um by 2 um,
-   injection PMOS of 5 um by 0.5 um and a tail of 0.5 um by 0.5 um the
-   comparator drew 1.07 uW at tt (comp) for 3.6 mV sigma. NMOS of 1.4 um by
-   2.8 um and injection PMOS of 3.5 um by 0.7 um keep the ratio of 3.22 at
-   half the current. With 9.6 um input devices the comparator draws 0.80 uW at tt
-   for 3.3 mV sigma. NMOS of 2 um by 4 um gave 3.35 mV but 10.6 ns at
-   ss_cold.
-
-3.25 Timestep too small in quant at a strobe edge with the common reset
-   With the two-stage comparator and a reset driver NMOS of 8 um by 0.13 um,
-   quant with 30 fixed-seed mismatch samples at tt stopped in 1 run (sample
-   11) at 4.9045 us, a strobe rising edge, with trouble at node vrefp_q. The
-   comparator of 3.16 stopped in 5 runs. A driver NMOS of 16 um by 0.5 um
-   spreads the falling edge of reset, and all 30 runs then finish. Their
-   worst threshold errors lie between 0.15 and 0.75 Delta (median 0.45
-   Delta), with two runs at 0.75 Delta, against seven in 3.18.
-
 4. Integration
 ==============
 
