@@ -62,12 +62,26 @@ layout-png: build/layout/gincr_int1.gds
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
+# The configurations run side by side, each into its own log, which is
+# printed once all have ended.
+SIGNOFF_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
+
 signoff: seq layout
-	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
-	  $(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build/ci; status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.status ) & \
+	done; wait; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "--- signoff run $$config"; cat build/ci/$$name.log; \
+	  [ "$$(cat build/ci/$$name.status)" = 0 ] || status=1; \
 	done; echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-ci: test covering signoff
+# The block benches of covering run beside the sign-off, which the whole
+# converter's N = 256 conversion makes the longest step.
+ci: test
+	@$(MAKE) --no-print-directory -j2 covering signoff
 
 # ------------------------------------------------------------------------------
 # Benchmarks and long runs outside CI
@@ -96,11 +110,12 @@ crossed: seq layout build/crossed/gincr.toml
 	  $(SIGNOFF) sim build/crossed/gincr.toml $$bench --corner $(CROSSED_CORNERS) >> build/crossed.log 2>&1 || status=1; \
 	done; cat build/crossed.log; exit $$status
 
-# convert256 is bounded at 10 minutes for CI, so the whole conversion runs
-# from a copy of the configuration with a 4-hour bound.
+# A run on a loaded machine can outlast the bound that CI sets for
+# convert256, so this one runs from a copy of the configuration with a 4-hour
+# bound.
 build/long/gincr.toml: signoff/gincr.toml
 	mkdir -p build/long
-	sed 's/^minutes    = 10$$/minutes    = 240/' $< > $@
+	sed 's/^minutes    = 60$$/minutes    = 240/' $< > $@
 
 convert: seq layout build/long/gincr.toml
 	$(SIGNOFF) sim build/long/gincr.toml convert256 --corner tt

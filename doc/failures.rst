@@ -359,6 +359,18 @@ was made. Figures name the bench that showed them.
    within 0.05 Delta at tt, ss_cold and ff_hot, and its 30-sample run at tt
    still stops in 5 runs, so the stops of 3.17 have another cause.
 
+3.20 Lean comparator not adopted
+   A PMOS-input StrongARM of 19 MOS gave 6.0 to 9.3 mV sigma in seven
+   variants (comp_offset at tt, 30 samples), because with the inputs at
+   0.34 V the pair drains must rise to the tail's level before the latch
+   fires, so the input pairs are in triode by then. A two-stage dynamic
+   comparator of 19 MOS with a reset inverter shared by the eight, whose
+   preamplifier hands over to the latch at about 0.5 V, gave 3.32 mV
+   sigma, decided in 7.69 ns at ss_cold, drew 0.80 uW at tt, and finished
+   all 30 quant runs with mismatch at tt. With it the converter stopped at
+   11.54 us of the make speed deck at tt, in the way of 4.7, so it was not
+   adopted before that stop is understood.
+
 4. Integration
 ==============
 
@@ -443,6 +455,26 @@ was made. Figures name the bench that showed them.
    all three inputs at tt and at ss_cold within 0.0128 mV, where the same
    runs had stopped before.
 
+   With these settings convert64 at ff_hot stopped at 27.53 us, 30 ns
+   after a falling clock edge, and convert256 at tt stopped at 196.54 us
+   (0 V) and 212.54 us (+0.3 V), 36 and 37 ns after one. A rerun with
+   ngspice's debug output showed the solution turning to NaN at every step
+   size, which ngspice reports with no node named, or at vrefp, its first
+   node. Every stop at reltol 1e-4 in this section came as p1sg fell through
+   the threshold
+   of the inverter that drives p1s_n, the input of the p1s driver with its
+   load of both summing bootstraps and six switch gates, just before p1s
+   falls. gmin of 1e-10 or a 1 Tohm shunt on every node stopped the ff_hot
+   run at the same instant, so the stop follows the circuit, not rounding.
+   3 fF more on p1sg let that run through. With the comparator of 3.20 the
+   make speed deck stopped at 11.54 us, and with that inverter sized as the
+   p1s driver (1u/2u) at 16.54 us, 38 ns after a falling edge both times,
+   so neither change is kept. PSP has no voltage limiting,
+   and the OSDI models take each Newton attempt from the last iterate, so
+   one iterate that overflows to NaN may leave every smaller step with no
+   way back. This is the working explanation, not a traced one. The stop is
+   still open, and convert_typ and convert stay unmet.
+
 5. Simulation time
 ==================
 
@@ -489,6 +521,29 @@ was made. Figures name the bench that showed them.
    the smallest couplings lumped to ground on nets where they do not matter,
    is the next step. It can be given to the sign-off as the block's own
    extracted netlist.
+
+5.4 The 7.06 s a cycle of 5.2 was not reproduced
+   ``make speed`` on the commit that recorded 7.06 s a cycle gave 17.57 s a
+   cycle, run beside five to seven other ngspice runs on the eight cores,
+   with 551 MOS, 574 accepted points a cycle, 27.6% rejected and 3.94
+   iterations a point. The counts agree with the record, but each Newton
+   iteration cost 7.8 ms where the record implies 3.2 ms. Every later run
+   fits the higher cost, so the 8 s bar is taken as missed on the schematic
+   too. About 65% of the time is spent in the PSP model's evaluation (perf
+   on a running converter), so the cost follows the MOS count times the
+   Newton iterations a cycle.
+
+5.5 KLU and a reduced extraction
+   Lumping every coupling capacitor of the extraction to ground brought the
+   make speed deck from 21.5 to 18.5 s a cycle, and lumping only those
+   between logic nets to 20.9 s (runs beside five others). The converter
+   benches now simulate layout/extreduce.py's netlist, in which the fingers
+   of each device are one instance (268 to 221 MOS in the first integrator)
+   and couplings between logic nets go to ground with their value kept on
+   each net, and the converter decks use KLU. int1_settle at tt gives
+   170.4 ns on it against 168.4 ns on Magic's netlist. make speed at tt then
+   gives 20.78 s a cycle with 569 MOS, beside one other converter run, so
+   neither change brings the cost near 8 s.
 
 6. Layout
 =========
@@ -702,5 +757,6 @@ worst at ff_70c_1v08.
    Magic writes the MIM units without mm_ok=1, and the kit draws capacitor
    mismatch only on instances that carry it. int1_offset on the layout
    therefore draws transistor mismatch only, while the schematic also draws
-   it on the 250 fF units. The extracted netlist is written by signoff, so
-   this stays as it is.
+   it on the 250 fF units. The converter configuration now simulates the
+   netlist of layout/extreduce.py, which adds mm_ok=1 to every MIM unit of
+   the extraction, so int1_offset draws capacitor mismatch there too.

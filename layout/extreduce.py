@@ -10,7 +10,8 @@ model, terminals and length) become one instance with their widths, finger
 counts and junction areas summed. A coupling capacitor between two logic or
 supply nets is split into two capacitors to vss of the same value. Every
 coupling that touches an analog net stays as drawn, and the total capacitance
-of each net is kept.
+of each net is kept. Each MIM unit gets mm_ok=1, as in the schematic, so that
+mismatch runs draw capacitor mismatch on it.
 """
 
 import re
@@ -55,6 +56,10 @@ def reduce(lines):
             if len(fields) != 4:
                 raise NetlistError(f"capacitor line not understood: {line.strip()}")
             capacitors.append((fields[0], fields[1], fields[2], value(fields[3])))
+        elif fields[0][0].upper() == "X" and len(fields) > 3 and fields[3] == "cap_cmim":
+            if not any(item.lower().startswith("mm_ok=") for item in fields[4:]):
+                fields.append("mm_ok=1")
+            others.append(" ".join(fields))
         elif fields[0][0].upper() == "X" and len(fields) > 5 and fields[5] in MOS_MODELS:
             params = OrderedDict()
             for item in fields[6:]:

@@ -22,6 +22,7 @@ NETLIST = """* gincr_int1, extracted by Magic
 X0 tail vgp n1 vdd sg13_lv_pmos ad=1p pd=2u as=1p ps=2u w=10u l=1u pre_layout=0
 X1 n1 vgp tail vdd sg13_lv_pmos ad=3p pd=4u as=3p ps=4u w=10u l=1u pre_layout=0
 X2 tail sel0 n1 vdd sg13_lv_pmos ad=1p pd=2u as=1p ps=2u w=10u l=1u pre_layout=0
+X3 vgp v1p cap_cmim l=12.91u w=12.91u
 Cw0 sel0 lo0 2f
 Cw1 lo0 vgp 0.5f
 Cw2 vgp vss 3e-15
@@ -94,6 +95,11 @@ def test_every_net_keeps_its_capacitance():
     after = extreduce.total_capacitance(lines)
     for net in ("sel0", "lo0", "vgp"):
         assert after[net] == pytest.approx(before[net], rel=1e-6)
+
+
+def test_mim_units_draw_mismatch():
+    lines, _ = reduced()
+    assert "X3 vgp v1p cap_cmim l=12.91u w=12.91u mm_ok=1" in lines
 
 
 def test_other_lines_and_ends_are_kept():
