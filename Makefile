@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all seq test covering signoff speed crossed convert ci clean layout layout-png
+.PHONY: all seq test covering signoff speed crossed convert ci clean layout netlist layout-png
 
 all: seq
 
@@ -31,7 +31,7 @@ test: seq
 # ------------------------------------------------------------------------------
 COVERING := quant int2_settle comp clkgen
 
-covering: seq
+covering: seq netlist
 	@for bench in $(COVERING); do \
 	  $(SIGNOFF) sim signoff/gincr.toml $$bench --corner tt,ss_cold,ff_hot || exit 1; \
 	done
@@ -41,7 +41,11 @@ covering: seq
 # ------------------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/gincr_int1.gds build/layout/gincr_int1_sim.spice
+layout: build/layout/gincr_int1.gds
+
+# The layout fault builds with make layout, so the extraction, which refuses
+# a layout that does not match, is a target of its own.
+netlist: build/layout/gincr_int1_sim.spice
 
 build/layout/gincr_int1.gds: $(wildcard layout/*.tcl) layout/extblock.py
 	mkdir -p build/layout
@@ -66,7 +70,7 @@ layout-png: build/layout/gincr_int1.gds
 # printed once all have ended.
 SIGNOFF_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
-signoff: seq layout
+signoff: seq layout netlist
 	@mkdir -p build/ci; status=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -94,7 +98,7 @@ build/bench/gincr.toml: signoff/gincr.toml
 	printf '\n[[bench]]\nname    = "speed"\ncommand = "python3 benches/speed.py"\ncell    = [%s]\nminutes = 60\n' \
 	  "$$(sed -n 's/^cell *= *\[\(.*\)\]$$/\1/p' $< | head -n 1)" >> $@
 
-speed: seq layout build/bench/gincr.toml
+speed: seq layout netlist build/bench/gincr.toml
 	$(SIGNOFF) sim build/bench/gincr.toml speed --corner tt
 
 # Each block's shortest benches at the crossed corners, results in build/crossed.log
@@ -105,7 +109,7 @@ build/crossed/gincr.toml: signoff/gincr.toml benches/crossed_corners.toml
 	mkdir -p build/crossed
 	cat $^ > $@
 
-crossed: seq layout build/crossed/gincr.toml
+crossed: seq layout netlist build/crossed/gincr.toml
 	@rm -f build/crossed.log; status=0; for bench in $(CROSSED); do \
 	  $(SIGNOFF) sim build/crossed/gincr.toml $$bench --corner $(CROSSED_CORNERS) >> build/crossed.log 2>&1 || status=1; \
 	done; cat build/crossed.log; exit $$status
@@ -117,7 +121,7 @@ build/long/gincr.toml: signoff/gincr.toml
 	mkdir -p build/long
 	sed 's/^minutes    = 60$$/minutes    = 240/' $< > $@
 
-convert: seq layout build/long/gincr.toml
+convert: seq layout netlist build/long/gincr.toml
 	$(SIGNOFF) sim build/long/gincr.toml convert256 --corner tt
 
 clean:

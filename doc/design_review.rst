@@ -35,11 +35,12 @@ that printed it. Figures come from the schematic with estimated wire loads.
      - convert64 prints the OTA1 and OTA2 input common mode against vcmi
        (``ota1_cm_mv``, ``ota2_cm_mv``) and the tail Vsd (``ota1_vsd_min_v``,
        ``ota2_vsd_min_v``) in phase 2 of the reset cycle and cycles 1 to 3,
-       at every corner. In CI at ff_hot (first integrator extracted) they are
-       -10.7 mV and +1.7 mV, with tail Vsd of at least 0.647 V and 0.665 V.
-       A run at tt with the integrator's schematic gave +7.0 mV and -7.5 mV
-       and 0.42 V and 0.49 V. At tt and ss_cold the CI runs stop before they
-       print (design failure 4.7), so the covering run is open there.
+       at every corner. In CI (first integrator extracted) they are
+       +2.1 mV and -7.5 mV with tail Vsd of at least 0.483 V and 0.492 V at
+       tt, and +13.3 mV and -14.7 mV with 0.320 V and 0.322 V at ss_cold. At
+       ff_hot the -0.3 V run stops before it prints (design failure 4.7);
+       the CI run of the previous landing gave -10.7 mV and +1.7 mV with
+       0.647 V and 0.665 V there.
    * - R2
      - Settling budgeted at typical with no margin takes 426 ns at ss_cold
        against 350 ns.
@@ -57,9 +58,10 @@ that printed it. Figures come from the schematic with estimated wire loads.
      - Separate ladder reference pins (vrefp_q, vrefn_q). The DAC pins are
        decoupled on the bench with 20 ohm of source and 200 pF.
      - convert64 prints ``vref_shift_uv``, the change of the average vrefp
-       minus vrefn between the three conversions (limit 100 uV): 7.2 uV at
-       ff_hot in CI, and 7 uV at tt with the integrator's schematic. At tt
-       and ss_cold the CI runs stop before they print (design failure 4.7).
+       minus vrefn between the three conversions (limit 100 uV): 8.2 uV at
+       tt and 8.9 uV at ss_cold in CI. At ff_hot the run stops before it
+       prints (design failure 4.7); the previous landing's CI gave 7.2 uV
+       there.
    * - R4
      - Eight comparators lower the summing gain to 0.10 to 0.15 and their
        kickback moves the floating summing node by 0.25 to 0.4 V.
@@ -107,13 +109,13 @@ that printed it. Figures come from the schematic with estimated wire loads.
      - Serious
      - convert256 and convert64 run their three inputs as three ngspice
        processes side by side.
-     - Not met for convert256. ``make speed`` gives 7.06 s a cycle with the
-       first integrator's schematic and 23.05 s with its extraction (design
-       failure 5.3), so one convert256 process needs about 100 minutes of a
-       core and the bench is bounded at 10 minutes in CI, where row
-       convert_typ stays unmet. convert64 runs its three processes per
-       corner in about 40 minutes of CI. The whole CI run on 8 cores, on a
-       clean clone of this landing, took 41 minutes.
+     - Not met for convert256. ``make speed`` at tt gives 20.78 s of CPU a
+       cycle with the first integrator extracted (design failures 5.4 and
+       5.5), so one convert256 process needs about 90 minutes of a core,
+       and its runs also stop near 200 us (design failure 4.7). The bench is
+       bounded at 60 minutes in CI, where row convert_typ stays unmet.
+       convert64 runs its three processes per corner beside it. The whole
+       CI run on 8 cores, on a clean clone of this landing, took CI_WALL.
    * - R8
      - The residue bound of 2 x 60 uV was understated above 0.375 V.
      - Minor
@@ -161,20 +163,23 @@ the fix and the covering run.
        conversion finished in CI.
      - Serious
      - Lean StrongARM comparators reset together by the strobe's falling
-       edge (23 MOS, was 47), a clock generator of single R C stages (48
+       edge (25 MOS, was 47), a clock generator of single R C stages (52
        MOS, was 114), DAC element drivers of 12 MOS with a shared phase
        inverter (was 14), and the OTA1 CMFB clocked from p1 and p2s without
-       its own phase generator (int1 without drivers 123 MOS, was 139). No
-       simulator setting changed.
-     - ``make speed`` at tt (ten cycles after the reset, +0.3 V, N = 256,
-       schematic). Before: 837 MOS, 37.07 s a cycle, 762 accepted time
-       points a cycle, 29.1% rejected, 4.20 iterations a point. After:
-       547 MOS, 7.06 s a cycle, 561 accepted points, 27.7% rejected, 3.92
-       iterations a point. The bar of 8 s is met on the schematic. With the
-       first integrator extracted (616 MOS, its dummies included) the same
-       run gives 23.05 s a cycle, 673 accepted points, 26.8% rejected and
-       3.73 iterations a point (design failure 5.3), so the bar is missed
-       there, and the plan's 6 s and 240 points a cycle are not reached.
+       its own phase generator. The drawn first integrator is simulated with
+       the fingers of each device merged and the couplings between logic
+       nets taken to ground (layout/extreduce.py), and the converter decks
+       use KLU. A two-stage comparator of 19 MOS was built but not adopted
+       (design failure 3.20).
+     - ``make speed`` at tt (ten cycles after the reset, +0.3 V, N = 256).
+       Before: 837 MOS, 37.07 s a cycle, 762 accepted time points a cycle,
+       29.1% rejected, 4.20 iterations a point. Now, first integrator
+       extracted: 569 MOS, 20.78 s a cycle, 679 accepted points, 27.8%
+       rejected, 3.68 iterations a point, beside one other converter run.
+       The 7.06 s recorded earlier on the schematic was not reproduced
+       (17.57 s on the same commit beside five to seven other runs, design
+       failure 5.4). The bar of 8 s is missed and listed in
+       signoff/pending (converter-speed) with its attempts.
    * - L2
      - The noise bench referred the amplifier's noise through the
        continuous-time gain and counted it three times over.
@@ -225,14 +230,17 @@ the fix and the covering run.
        2 mV. quant with 30 samples at tt (search +-0.75 Delta): worst
        threshold errors of 0.25 to 0.75 Delta in the 25 runs that finished,
        and 5 runs stop with a timestep too small (design failures 3.17 and
-       3.18). Listed in signoff/pending.
+       3.18). A two-stage comparator of 19 MOS gave 3.32 mV sigma and
+       finished all 30 quant runs, but was not adopted (design failure
+       3.20). Listed in signoff/pending.
    * - L7
      - At 8 s a cycle one convert256 process is longer than the default
        30-minute bound.
      - Serious
-     - convert64 sets ``minutes = 75``. convert256 is bounded at 10
-       minutes, because at 23 s a cycle it cannot finish in CI.
-     - CI on a clean clone took 41 minutes on 8 cores.
+     - convert64 sets ``minutes = 75``. convert256 is bounded at 60
+       minutes, because at 21 s a cycle it cannot finish in CI and its runs
+       stop near 200 us (design failure 4.7).
+     - The CI run on a clean clone of this landing took CI_WALL on 8 cores.
    * - L8
      - The device budget did not close.
      - Minor

@@ -77,7 +77,7 @@ A code converts to volts as x = result Vref / (4 M), with M = (N-1)(N-2)/2, whic
 |---|---|
 | spice/ | one SPICE subcircuit a block, the parents gincr_quant and gincr |
 | rtl/ | sequencer and its d_cosim wrapper |
-| layout/ | Magic Tcl script of the drawn first integrator |
+| layout/ | Magic Tcl script of the drawn first integrator, and the reduction of its extraction that the converter benches simulate |
 | benches/ | ngspice decks, the conversion, speed and noise scripts, the crossed corners |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | tests of the measurement scripts and the sequencer, planted faults |
@@ -87,11 +87,11 @@ A code converts to volts as x = result Vref / (4 M), with M = (N-1)(N-2)/2, whic
 
 `signoff` (the project's sign-off command on the chip machine) is required, together with ngspice with d_cosim, Verilator, Icarus Verilog and Magic. Only its last line `SIGNOFF PASS` means signed off.
 
-Convert -0.3, 0 and +0.3 V at the typical corner and N = 256, three ngspice processes side by side, with the first integrator extracted (about 100 minutes of a core for each, longer than the bench's bound in the configuration):
+Convert -0.3, 0 and +0.3 V at the typical corner and N = 256, three ngspice processes side by side, with the first integrator extracted (about 90 minutes of a core for each, longer than the bench's bound in the configuration; the runs still stop near 200 us, as design failure 4.7 records):
 
     make convert
 
-Run the tests, the covering block benches and the whole sign-off, as CI does (about 41 minutes on 8 cores):
+Run the tests, the covering block benches and the whole sign-off, as CI does (about CI_MIN minutes on 8 cores):
 
     make ci
 
