@@ -49,7 +49,9 @@ that printed it. Figures come from the schematic with estimated wire loads.
        7.2 MHz there with the real phase-2 load.
      - int1_settle at every corner, row settle, on the extracted layout of
        the first integrator: 168.4 ns at tt, 256.9 ns at ss_cold and
-       250.7 ns at ff_hot (``signoff run`` in CI). The aim of 300 ns at
+       250.7 ns at ff_hot on Magic's netlist (gincr_int1 sign-off), and
+       170.9, 261.5 and 245.0 ns on the reduced netlist that the converter
+       configuration simulates (``signoff run`` in CI). The aim of 300 ns at
        ss_cold is met.
    * - R3
      - The ladder current through 50 ohm on the DAC reference pins gives a
@@ -115,7 +117,7 @@ that printed it. Figures come from the schematic with estimated wire loads.
        and its runs also stop near 200 us (design failure 4.7). The bench is
        bounded at 60 minutes in CI, where row convert_typ stays unmet.
        convert64 runs its three processes per corner beside it. The whole
-       CI run on 8 cores, on a clean clone of this landing, took CI_WALL.
+       CI run on 8 cores, on a clean clone of this landing, took 60 min 35 s.
    * - R8
      - The residue bound of 2 x 60 uV was understated above 0.375 V.
      - Minor
@@ -240,7 +242,7 @@ the fix and the covering run.
      - convert64 sets ``minutes = 75``. convert256 is bounded at 60
        minutes, because at 21 s a cycle it cannot finish in CI and its runs
        stop near 200 us (design failure 4.7).
-     - The CI run on a clean clone of this landing took CI_WALL on 8 cores.
+     - The CI run on a clean clone of this landing took 60 min 35 s on 8 cores.
    * - L8
      - The device budget did not close.
      - Minor

@@ -22,29 +22,29 @@ gincr is a second-order incremental ADC for the ECG and EEG channel of a wearabl
 
 ## 1. Results
 
-The table below gives every row of the specification with its latest figure. The first integrator is drawn, and every bench that instantiates it simulates its extracted netlist (capacitance only). int1_loop breaks the loops inside OTA1 and therefore instantiates the amplifier's schematic. The other blocks are schematics with estimated wire loads. Noise figures are estimates from .noise, since ngspice has no periodic noise analysis.
+The table below gives every row of the specification with its latest figure. The first integrator is drawn, and every bench that instantiates it simulates its extracted netlist (capacitance only, with the fingers of each device merged and the couplings between logic nets taken to ground by layout/extreduce.py). int1_loop breaks the loops inside OTA1 and therefore instantiates the amplifier's schematic. The other blocks are schematics with estimated wire loads. Noise figures are estimates from .noise, since ngspice has no periodic noise analysis.
 
 | Row | Limit | Figure | Where | Run | Source |
 |---|---|---|---|---|---|
-| convert_typ, N = 256 error at +-0.3 V | at most 0.5 mV | unmet, the bench stops at its 10-minute bound (23 s of CPU a cycle) | tt | CI | extracted int1 |
-| convert, N = 64 error at +-0.3 V | at most 0.5 mV | 0.0128 mV at ff_hot; unmet at tt and ss_cold, where the +0.3 V run stops with a timestep too small | all | CI | extracted int1 |
-| power at 1.2 V, 27 C | at most 300 uW | unmet, the tt run stops; 184 uW at ff_hot | tt | CI | extracted int1 |
-| offset, 30 mismatch samples | at most 4 mV | 0.574 mV (worst sample), transistor mismatch only | tt | CI | extracted |
-| noise256 | at most 15 uV | 12.48 uV | ff_hot (worst) | CI | extracted, estimate from .noise |
-| noise64 | at most 30 uV | 21.77 uV | ff_hot (worst) | CI | extracted, estimate from .noise |
-| settle, 0.1% of a full DAC step | at most 350 ns | 256.9 ns | ss_cold (worst) | CI | extracted |
-| span, sampled-voltage error at 1.08 V, 0 C | at most 50 uV | 39.97 uV | ff_hot process (worst) | CI | extracted |
+| convert_typ, N = 256 error at +-0.3 V | at most 0.5 mV | unmet, the bench reaches its 60-minute bound (21 s of CPU a cycle), and its runs stop near 200 us in a local run | tt | CI | extracted int1 |
+| convert, N = 64 error at +-0.3 V | at most 0.5 mV | 0.0128 mV at tt and ss_cold; unmet at ff_hot, where the -0.3 V run stops at 27.53 us | all | CI | extracted int1 |
+| power at 1.2 V, 27 C | at most 300 uW | 116.1 uW | tt | CI | extracted int1 |
+| offset, 30 mismatch samples | at most 4 mV | 0.759 mV (worst sample), transistor and capacitor mismatch | tt | CI | extracted |
+| noise256 | at most 15 uV | 12.53 uV | ff_hot (worst) | CI | extracted, estimate from .noise |
+| noise64 | at most 30 uV | 21.89 uV | ff_hot (worst) | CI | extracted, estimate from .noise |
+| settle, 0.1% of a full DAC step | at most 350 ns | 261.5 ns | ss_cold (worst) | CI | extracted |
+| span, sampled-voltage error at 1.08 V, 0 C | at most 50 uV | 40.85 uV | ff_hot process (worst) | CI | extracted |
 | loop1, OTA1 phase margin | at least 60 deg | 64.75 deg | ff_hot (worst) | CI | OTA1 schematic |
 | loop1_cm, OTA1 common-mode phase margin | at least 45 deg | 94.81 deg | ss_cold (worst) | CI | OTA1 schematic |
 | loop2, OTA2 phase margin | at least 60 deg | 68.77 deg | ff_hot (worst) | CI | schematic |
 | loop2_cm, OTA2 common-mode phase margin | at least 45 deg | 117.8 deg | ff_hot (worst) | CI | schematic |
 | startup, bias after a supply ramp | at most 10 us | 3.85 us | ss_cold (worst) | CI | schematic |
-| noise256_stretch | at most 10 uV | 12.48 uV, missed | ff_hot | CI | extracted |
+| noise256_stretch | at most 10 uV | 12.53 uV, missed | ff_hot | CI | extracted |
 | sndr, inl, agree | | not built | | | model |
 | logic, logic_checked, logic_reset | | not built | | | logic bench |
 | flow_violations, setup_slack, hold_slack, logic_power | | not built | | | flow |
 
-"CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone of this landing's circuit (40 min 51 s on 8 cores). The drawn first integrator is also signed off on its own by `signoff run signoff/gincr_int1.toml` (kind analog), which gave SIGNOFF PASS in the same run: no DRC error, an LVS match, settling of 168.4, 256.9 and 250.7 ns at tt, ss_cold and ff_hot on the extraction, 112,877 um2, and the planted layout fault caught. Block figures outside the locked rows, such as the quantizer thresholds and the comparator's decision time, are printed by `make covering`. The crossed corners of `make crossed` are recorded in the design review.
+"CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone of this landing's circuits (60 min 35 s on 8 cores). The drawn first integrator is also signed off on its own by `signoff run signoff/gincr_int1.toml` (kind analog), which gave SIGNOFF PASS in the same run: no DRC error, an LVS match, settling of at most 256.9 ns on Magic's extraction, 112,877 um2, and the planted layout fault caught. Block figures outside the locked rows, such as the quantizer thresholds and the comparator's decision time, are printed by `make covering`. The crossed corners of `make crossed` are recorded in the design review.
 
 The layout of the first integrator, drawn by `make layout` and pictured by `make layout-png`, is shown below.
 
@@ -91,7 +91,7 @@ Convert -0.3, 0 and +0.3 V at the typical corner and N = 256, three ngspice proc
 
     make convert
 
-Run the tests, the covering block benches and the whole sign-off, as CI does (about CI_MIN minutes on 8 cores):
+Run the tests, the covering block benches and the whole sign-off, as CI does (about 61 minutes on 8 cores):
 
     make ci
 
