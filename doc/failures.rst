@@ -472,8 +472,12 @@ was made. Figures name the bench that showed them.
    so neither change is kept. PSP has no voltage limiting,
    and the OSDI models take each Newton attempt from the last iterate, so
    one iterate that overflows to NaN may leave every smaller step with no
-   way back. This is the working explanation, not a traced one. The stop is
-   still open, and convert_typ and convert stay unmet.
+   way back. This is the working explanation, not a traced one. With
+   trtol 1, which ngspice takes for a deck with XSPICE devices unless
+   xtrtol is set as the converter decks do, the stopped ff_hot run went
+   through 28.5 us. That setting was not tried on the other stops, and it
+   costs time points. The stop is still open, and convert_typ and convert
+   stay unmet.
 
 5. Simulation time
 ==================
