@@ -119,7 +119,7 @@ def circuit(n, x, header, netlist, root):
         f".include {header}",
         f".include {netlist}",
         "* xtrtol keeps ngspice from cutting trtol to 1 for the sequencer's A devices.",
-        "* KLU factors the converter's matrix in about three quarters of Sparse's time.",
+        "* KLU instead of Sparse: one of the settings under which the N = 64 runs finish.",
         ".options xtrtol=7 klu",
         parent_text(root),
         "",

@@ -94,8 +94,7 @@ def reduce(lines):
             out.append(f"{name} {first} {second} {farads:.6g}")
             kept += 1
     for index, (net, farads) in enumerate(to_ground.items()):
-        if net != GROUND:
-            out.append(f"Clump{index} {net} {GROUND} {farads:.6g}")
+        out.append(f"Clump{index} {net} {GROUND} {farads:.6g}")
     out += others + [line.rstrip("\n") for line in tail]
 
     mos = sum(len(f) for f in devices.values())
