@@ -764,3 +764,29 @@ worst at ff_70c_1v08.
    it on the 250 fF units. The converter configuration now simulates the
    netlist of layout/extreduce.py, which adds mm_ok=1 to every MIM unit of
    the extraction, so int1_offset draws capacitor mismatch there too.
+
+7. Model
+========
+
+7.1 Figure file not bound in Icarus
+   Icarus 13 stops with "Unable to bind variable" when one string
+   parameter is set from another, so the harness could not hand its file
+   name on to the PARAMS of gincr_model. The harness now takes the file as
+   the macro MODEL_PARAMS, a string literal, and passes the other
+   parameters as before.
+
+7.2 SNDR counted a harmonic twice
+   The first SNDR measurement scaled the noise of the visible bins up for
+   the bins that the DC and tone lobes hide. A harmonic was then scaled
+   too, and a tone with a second harmonic 60 dB down read 59.85 dB. The
+   hidden bins are now filled at the median density of the others, which
+   a harmonic does not move, and the test gives 60.00 dB.
+
+7.3 Residue above its 60 uV allowance at ss_cold and ff_hot
+   The model's DC sweep at N = 64 with comparator offsets of 3.7 mV sigma
+   at the comparator, the figure of comp_offset, leaves 58.4, 61.9 and
+   61.3 uV from a straight line at tt, ss_cold and ff_hot, against the
+   60 uV that the accuracy budget holds for each residue. The plan assumed
+   about 2 mV. The excess of 1.9 uV a residue stays within the 180 uV of
+   margin of the budget, and the comparator offset stands unmet in the
+   pending list.

@@ -77,8 +77,10 @@ def sndr_db(samples, lobe=8):
     """SNDR of one tone from a Kaiser-windowed FFT of the conversion results.
 
     The tone lobe is the largest bin away from DC with lobe bins either side.
-    Noise and distortion are the other bins, scaled up for the bins that the
-    DC and tone lobes hide.
+    Noise and distortion are the other bins, plus the bins that the DC and
+    tone lobes hide, filled at the median density of the others (the median
+    of white noise power in a bin is ln 2 times its mean), so that a
+    harmonic is never counted twice.
     """
     samples = np.asarray(samples, float)
     if samples.ndim != 1 or len(samples) < 16 * lobe:
@@ -95,7 +97,8 @@ def sndr_db(samples, lobe=8):
     others[tone] = False
     if not others.any() or signal <= 0:
         raise ModelError("spectrum holds no tone")
-    rest = float(power[others].sum()) * (len(power) - lobe - 1) / np.count_nonzero(others)
+    hidden = len(power) - np.count_nonzero(others)
+    rest = float(power[others].sum()) + hidden * float(np.median(power[others])) / math.log(2)
     if rest <= 0:
         raise ModelError("spectrum holds no noise")
     return 10 * math.log10(signal / rest)
@@ -111,14 +114,6 @@ def inl_volts(levels, measured):
         raise ModelError("INL levels or results are not finite")
     slope, intercept = np.polyfit(levels, measured, 1)
     return float(np.max(np.abs(measured - (slope * levels + intercept))))
-
-
-def largest(values):
-    """The largest magnitude of a list, with its sign dropped."""
-    values = [abs(float(value)) for value in values]
-    if not values or not all(math.isfinite(value) for value in values):
-        raise ModelError("no finite values to pick the largest from")
-    return max(values)
 
 
 def fit_integrator(before, after, drive):
@@ -463,13 +458,13 @@ def read_params(path):
 # Model runs
 # ------------------------------------------------------------------------------
 def compile_model(folder, name, params, fixed_sel=False, noise=True, mismatch=MISMATCH, seed=SEED):
+    """Compile the model and its harness; params None runs the nominal figures."""
     binary = Path(folder, f"{name}.vvp")
-    command = ["iverilog", "-g2012", "-o", str(binary),
-               f"-DMODEL_PARAMS=\"{Path(params).resolve()}\"",
-               f"-Pgincr_model_run.FIXED_SEL={int(fixed_sel)}",
-               f"-Pgincr_model_run.NOISE={int(noise)}",
-               f"-Pgincr_model_run.MISMATCH={mismatch}",
-               f"-Pgincr_model_run.SEED={seed}"] + [str(ROOT / source) for source in SOURCES]
+    define = [] if params is None else [f"-DMODEL_PARAMS=\"{Path(params).resolve()}\""]
+    options = {"FIXED_SEL": int(fixed_sel), "NOISE": int(noise), "MISMATCH": mismatch, "SEED": seed}
+    command = (["iverilog", "-g2012", "-o", str(binary)] + define
+               + [f"-Pgincr_model_run.{key}={value}" for key, value in options.items()]
+               + [str(ROOT / source) for source in SOURCES])
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"iverilog: {result.stderr.strip()[:400]}")
@@ -596,7 +591,9 @@ def figures_main():
     levels = np.linspace(-SINE_PEAK, SINE_PEAK, SWEEP_LEVELS)
     codes, peaks = run_model(folder, "sweep", offset_params, 64, levels=levels,
                              noise=False, mismatch=0.0)
-    residue = [code_volts(code, 64) - level for code, level in zip(codes, levels)]
+    # gain and offset go to the conversion rows' own budget, so the residue is
+    # what a straight line leaves
+    residue = inl_volts(levels, [code_volts(code, 64) for code in codes])
 
     where = f"model at {name}, parameters from {SOURCE}"
     print(f"model: sndr_db, N = 256, {SINE_CONVERSIONS} conversions of a {SINE_PEAK} V sine at "
@@ -615,10 +612,10 @@ def figures_main():
     print(f"model_noise256_uv = {runs['model_noise256_uv']:.3f}")
     print(f"model: residue sweep, N = 64, {SWEEP_LEVELS} DC levels across +-{SINE_PEAK} V, "
           f"comparator offsets {', '.join(f'{1e3 * o:.1f}' for o in offsets)} mV at the input "
-          f"(seed {COMPARATOR_SEED}), noise and mismatch off, {where}")
+          f"(seed {COMPARATOR_SEED}), noise and mismatch off, residue from the least-squares line, {where}")
     print(f"v1_peak_mv = {1e3 * peaks['v1_peak']:.3f}")
     print(f"v2_peak_mv = {1e3 * peaks['v2_peak']:.3f}")
-    print(f"residue_uv = {1e6 * largest(residue):.3f}")
+    print(f"residue_uv = {1e6 * residue:.3f}")
     print(f"model: block runs {blocks:.0f} s, whole bench {time.time() - started:.0f} s")
 
 

@@ -40,11 +40,15 @@ The table below gives every row of the specification with its latest figure. The
 | loop2_cm, OTA2 common-mode phase margin | at least 45 deg | 117.8 deg | ff_hot (worst) | CI | schematic |
 | startup, bias after a supply ramp | at most 10 us | 3.85 us | ss_cold (worst) | CI | schematic |
 | noise256_stretch | at most 10 uV | 12.53 uV, missed | ff_hot | CI | extracted |
-| sndr, inl, agree | | not built | | | model |
+| sndr, N = 256 with 0.2% element mismatch and noise | at least 80 dB | 88.36 dB | ff_hot (worst) | signoff sim | model |
+| sndr_stretch | at least 88 dB | 88.36 dB, met | ff_hot (worst) | signoff sim | model |
+| inl, N = 256 with 0.2% element mismatch, Smart-DEM | at most 30 uV | 2.10 uV | ss_cold (worst) | signoff sim | model |
+| INL with fixed element selection (datasheet) | | 272.7 uV | ff_hot (worst) | signoff sim | model |
+| agree | | not built | | | model |
 | logic, logic_checked, logic_reset | | not built | | | logic bench |
 | flow_violations, setup_slack, hold_slack, logic_power | | not built | | | flow |
 
-"CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone of this landing's circuits (60 min 35 s on 8 cores). The drawn first integrator is also signed off on its own by `signoff run signoff/gincr_int1.toml` (kind analog), which gave SIGNOFF PASS in the same run: no DRC error, an LVS match, settling of at most 256.9 ns on Magic's extraction, 112,877 um2, and the planted layout fault caught. Block figures outside the locked rows, such as the quantizer thresholds and the comparator's decision time, are printed by `make covering`. The crossed corners of `make crossed` are recorded in the design review.
+"signoff sim" is `signoff sim signoff/gincr.toml model` at each of the three corners, run on this landing's model (about 4 minutes a corner, of which the block runs take 90 s). "CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone of this landing's circuits (60 min 35 s on 8 cores). The drawn first integrator is also signed off on its own by `signoff run signoff/gincr_int1.toml` (kind analog), which gave SIGNOFF PASS in the same run: no DRC error, an LVS match, settling of at most 256.9 ns on Magic's extraction, 112,877 um2, and the planted layout fault caught. Block figures outside the locked rows, such as the quantizer thresholds and the comparator's decision time, are printed by `make covering`. The crossed corners of `make crossed` are recorded in the design review.
 
 The layout of the first integrator, drawn by `make layout` and pictured by `make layout-png`, is shown below.
 
@@ -77,10 +81,11 @@ A code converts to volts as x = result Vref / (4 M), with M = (N-1)(N-2)/2, whic
 |---|---|
 | spice/ | one SPICE subcircuit a block, the parents gincr_quant and gincr |
 | rtl/ | sequencer and its d_cosim wrapper |
+| model/ | real-number SystemVerilog model, its stimulus harness and the model bench script |
 | layout/ | Magic Tcl script of the drawn first integrator, and the reduction of its extraction that the converter benches simulate |
 | benches/ | ngspice decks, the conversion, speed and noise scripts, the crossed corners |
 | signoff/ | sign-off configurations, locked limits and the pending list |
-| tests/ | tests of the measurement scripts and the sequencer, planted faults |
+| tests/ | tests of the measurement scripts, the model and the sequencer, planted faults |
 | doc/ | design review, design failures, the layout picture and its script |
 
 ## 4. Use
@@ -96,3 +101,27 @@ Run the tests, the covering block benches and the whole sign-off, as CI does (ab
     make ci
 
 `make speed` times ten cycles of the converter at tt and prints the seconds a cycle with the device count by block, and `make crossed` runs each block's shortest benches at the crossed corners.
+
+## 5. Model
+
+model/gincr_model.sv is a real-number model of the loop of Section 1 around the unchanged sequencer rtl/gincr_seq.sv, which it clocks at clkd, 530 ns after each rising clk edge, as in the transistor circuit. Each cycle it samples x at the end of p1, compares y = x + 4 v1 + 2 v2 with the eight thresholds at the strobe and, in p2, moves both integrators by their gains with leakage, settling error and offset, or clears them while int_rst is high. The DAC elements carry a fixed-seed error of 0.2% sigma, and the noise is white per sample plus a seeded 1/f sequence at the virtual ground (40 poles from 0.5 Hz, two an octave). With no figure file it runs on nominal figures. The model bench (`signoff sim signoff/gincr.toml model --corner tt`) first simulates the blocks at the corner, two ngspice runs at a time, and takes the model's figures from them as the table below lists.
+
+| Figure | Block run |
+|---|---|
+| int1_gain, int1_leak, int1_offset | int1 transient on the extracted block, eleven transfers (d = -4, 0, +4), least-squares fit of v1 after each transfer |
+| int1_settle_error | the same run, settling of a full DAC step to 0.1%, taken as a single pole to the end of p2 |
+| int2_gain, int2_leak, int2_offset, int2_settle_error | int2 transient (int2_settle deck with v1 of +-0.15 V and 0), the same fit, settling to 1% |
+| sum_v1, sum_v2 | capacitor areas of gincr_sum in the netlist at the corner |
+| threshold_1 to threshold_8 | quant deck, thresholds through the summing network referred to x |
+| noise_white, flicker_1hz | int1_noise deck and benches/noise_post.py, an estimate from .noise plus kT/C |
+
+The bench prints the following figures, all from the model.
+
+| Figure | Conditions |
+|---|---|
+| sndr_db | N = 256, 1024 conversions of a 0.4 V peak sine at 195.3 Hz (one twentieth of the conversion rate), mismatch and noise on, Kaiser window |
+| inl_uv, inl_fixed_uv | N = 256, 64 levels across +-0.4 V, noise off, least-squares line removed, Smart-DEM and thermometer selection of the first p elements |
+| noise256_*_uv, model_noise256_uv | noise estimate parts at N = 256, and the spread of 128 model conversions at 0 V |
+| v1_peak_mv, v2_peak_mv, residue_uv | N = 64, 161 DC levels across +-0.4 V, comparator offsets drawn with 3.7 mV sigma at the comparator, noise and mismatch off |
+
+`python3 model/model.py dc 64 X ...`, run inside a command bench, makes the same block runs and prints one model code for each DC input X (V) at N = 64, with noise and mismatch off as in the transistor runs.
