@@ -41,7 +41,9 @@ The table below gives every row of the specification with its latest figure. The
 | startup, bias after a supply ramp | at most 10 us | 3.85 us | ss_cold (worst) | CI | schematic |
 | noise256_stretch | at most 10 uV | 12.53 uV, missed | ff_hot | CI | extracted |
 | sndr, inl, agree | | not built | | | model |
-| logic, logic_checked, logic_reset | | not built | | | logic bench |
+| logic, mismatches against the ideal Smart-DEM and double accumulator | at most 0 | 0 | no corner | signoff sim | model and RTL in Icarus |
+| logic_checked, conversion codes checked | at least 1000 | 1147 | no corner | signoff sim | model and RTL in Icarus |
+| logic_reset, unknown output bits after reset | at most 0 | 0 | no corner | signoff sim | model and RTL in Icarus |
 | flow_violations, setup_slack, hold_slack, logic_power | | not built | | | flow |
 
 "CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone of this landing's circuits (60 min 35 s on 8 cores). The drawn first integrator is also signed off on its own by `signoff run signoff/gincr_int1.toml` (kind analog), which gave SIGNOFF PASS in the same run: no DRC error, an LVS match, settling of at most 256.9 ns on Magic's extraction, 112,877 um2, and the planted layout fault caught. Block figures outside the locked rows, such as the quantizer thresholds and the comparator's decision time, are printed by `make covering`. The crossed corners of `make crossed` are recorded in the design review.
@@ -78,7 +80,7 @@ A code converts to volts as x = result Vref / (4 M), with M = (N-1)(N-2)/2, whic
 | spice/ | one SPICE subcircuit a block, the parents gincr_quant and gincr |
 | rtl/ | sequencer and its d_cosim wrapper |
 | layout/ | Magic Tcl script of the drawn first integrator, and the reduction of its extraction that the converter benches simulate |
-| benches/ | ngspice decks, the conversion, speed and noise scripts, the crossed corners |
+| benches/ | ngspice decks, the conversion, speed and noise scripts, the crossed corners, the logic testbenches and their script |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | tests of the measurement scripts and the sequencer, planted faults |
 | doc/ | design review, design failures, the layout picture and its script |
