@@ -104,8 +104,10 @@ that printed it. Figures come from the schematic with estimated wire loads.
      - ``signoff run signoff/gincr.toml`` plants bias_no_startup (row
        startup) and ``signoff run signoff/gincr_int1.toml`` plants
        dac_neighbour in the layout script (lvs), and both show the fault
-       caught in CI. The Cint2 and Smart-DEM faults come with the model and
-       the logic bench, and are listed in signoff/pending.
+       caught in CI. The Smart-DEM fault dem_largest gives 73,691
+       mismatches in row logic (``signoff sim`` of the logic bench on a
+       patched copy), against none without it. The Cint2 fault comes with
+       the model and is listed in signoff/pending.
    * - R7
      - convert256 as one process takes 40 to 65 minutes.
      - Serious
@@ -131,8 +133,11 @@ that printed it. Figures come from the schematic with estimated wire loads.
      - done pulses once per conversion and result_n256 is loaded with the
        result.
      - tests/test_seq.py checks one done for every conversion and
-       result_n256 over both modes in Icarus. The logic bench of the model is
-       not built yet.
+       result_n256 over both modes in Icarus. The logic bench of the model
+       expects exactly one done in every conversion, toggles mode at every
+       offset from 4 cycles before to 4 cycles after a boundary in both
+       directions, and checks result_n256 against the N that was used
+       (1147 conversions checked, no mismatch).
    * - R10
      - The power row left out the sequencer.
      - Minor
