@@ -11,15 +11,15 @@ module tb_gincr_logic;
   // cmp and the outputs are read during the transfer, after clkd (530 ns).
   // Inputs change at 800 ns, between clkd and the next clock edge, so mode
   // and rst_n are seen alike by clk and clkd.
-  localparam real PERIOD   = 1000.0;
-  localparam real CHECK_AT = 700.0;
-  localparam real DRIVE_AT = 800.0;
+  localparam real PERIOD      = 1000.0;
+  localparam real CHECK_AT    = 700.0;
+  localparam real DRIVE_AT    = 800.0;
 
   localparam int  SEED        = 20261;
-  localparam real SPAN        = 0.4;
-  localparam real BEYOND      = 0.5;
+  localparam real BEYOND      = 0.5;    // V, past the 0.4 V span
   localparam int  REPORT_MAX  = 20;
   localparam int  OFFSETS     = 9;      // mode edges at -4..+4 cycles of a boundary
+  localparam int  SINE_CYCLES = 20 * 64;
 
   // ---------------------------------------------------------------------------
   // Model
@@ -52,6 +52,8 @@ module tb_gincr_logic;
   bit          expect_n256;
   int          conversions;          // conversions started
   int          checked;              // results compared at done
+  int          checked_n256;
+  int          resets;
   int          selections;
   int          sel_errors;
   int          done_errors;
@@ -149,7 +151,10 @@ module tb_gincr_logic;
       report("done");
     end
 
-    if (running && cycle == length - 1) checked++;
+    if (running && cycle == length - 1) begin
+      checked++;
+      checked_n256 += (length == 256);
+    end
     if (result !== 18'(expect_result) || result_n256 !== expect_n256) begin
       result_errors++;
       report("result");
@@ -238,6 +243,7 @@ module tb_gincr_logic;
       if (running && conversions == reset_at && cycle == reset_cycle) begin
         rst_n      = 1'b0;
         reset_hold = 2;
+        resets++;
         reset_at   = -1;
       end
 
@@ -270,7 +276,7 @@ module tb_gincr_logic;
           if (running && cycle == length) ramp_direction = -ramp_direction;
           vin = running ? ramp_direction * (-BEYOND + 2.0 * BEYOND * cycle / length) : 0.0;
         end
-        SINE:      vin = BEYOND * $sin(2.0 * 3.14159265358979 * section_period / 1280.0);
+        SINE:      vin = BEYOND * $sin(2.0 * 3.14159265358979 * section_period / SINE_CYCLES);
       endcase
 
       #(PERIOD - DRIVE_AT);
@@ -279,11 +285,15 @@ module tb_gincr_logic;
     // coverage
     for (int level = 0; level <= 8; level++)
       if (level_seen[level] == 0) $fatal(1, "ERROR: quantizer level %0d never seen", level);
+    if (checked_n256 == 0 || checked_n256 == checked)
+      $fatal(1, "ERROR: results of one mode only (%0d of %0d at N = 256)", checked_n256, checked);
+    if (resets == 0) $fatal(1, "ERROR: no mid-conversion reset");
     for (int from = 0; from < 2; from++)
       for (int offset = 0; offset < OFFSETS; offset++)
         if (toggles[from][offset] == 0)
           $fatal(1, "ERROR: no mode edge at offset %0d from N = %0d", offset - 4, from ? 256 : 64);
 
+    $display("conversions at N = 256: %0d checked, mid-conversion resets: %0d", checked_n256, resets);
     $display("selections = %0d", selections);
     $display("sel_errors = %0d", sel_errors);
     $display("done_errors = %0d", done_errors);

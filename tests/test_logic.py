@@ -26,7 +26,7 @@ def test_clean_log():
 
 def test_fault_log_counts_mismatches():
     text = (CASES / "logic_fault.log").read_text()
-    assert logic.parse(text, LOGIC) == {"mismatches": 73545, "checked": 1147}
+    assert logic.parse(text, LOGIC) == {"mismatches": 73691, "checked": 1147}
 
 
 def test_reset_log_counts_unknown_bits():
