@@ -71,27 +71,34 @@ def run(folder):
         raise BenchError(f"{MODEL.relative_to(ROOT)} is missing")
     instance = sequencer_instance(MODEL.read_text())
 
+    images = {name: compile_bench(bench.stem, bench, folder, instance)
+              for name, (bench, _) in BENCHES.items()}
+
     # both simulations side by side, each into its own log
     processes = {}
-    for name, (bench, _) in BENCHES.items():
-        image = compile_bench(bench.stem, bench, folder, instance)
+    for name, image in images.items():
         log = open(folder / f"{name}.log", "w")
         processes[name] = (subprocess.Popen(["vvp", "-n", str(image)], stdout=log,
                                             stderr=subprocess.STDOUT, cwd=folder), log)
 
     figures = {}
-    for name, (process, log) in processes.items():
-        try:
-            code = process.wait(timeout=60 * MINUTES)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            raise BenchError(f"{name} ran longer than {MINUTES} minutes")
-        finally:
+    try:
+        for name, (process, log) in processes.items():
+            try:
+                code = process.wait(timeout=60 * MINUTES)
+            except subprocess.TimeoutExpired:
+                raise BenchError(f"{name} ran longer than {MINUTES} minutes")
+            text = (folder / f"{name}.log").read_text()
+            if code != 0:
+                raise BenchError(f"vvp failed for {name} with code {code}:\n{text[-3000:]}")
+            figures.update(parse(text, BENCHES[name][1]))
+    finally:
+        # a failed run stops its companion too
+        for process, log in processes.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
             log.close()
-        text = (folder / f"{name}.log").read_text()
-        if code != 0:
-            raise BenchError(f"vvp failed for {name} with code {code}:\n{text[-3000:]}")
-        figures.update(parse(text, BENCHES[name][1]))
     return figures
 
 
