@@ -7,6 +7,7 @@ module tb_gincr_reset;
 
   localparam real PERIOD = 1000.0;
   localparam real SAMPLE = 10.0;
+  localparam real SKEW   = 3.0;
   localparam int  BITS   = 1 + 1 + 18 + 8 + 8 + 1;
 
   // ---------------------------------------------------------------------------
@@ -62,14 +63,21 @@ module tb_gincr_reset;
     return "done";
   endfunction
 
-  always #(SAMPLE) if (armed) begin
-    samples++;
-    for (int i = 0; i < BITS; i++)
-      if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
-        if (unknowns < 20)
-          $display("UNKNOWN %s at %0.1f ns", bit_name(i), $realtime);
-        unknowns++;
+  // Samples sit 3 ns off the 10 ns grid, so none falls on a clock or clkd edge.
+  initial begin
+    #(SKEW);
+    forever begin
+      #(SAMPLE);
+      if (armed) begin
+        samples++;
+        for (int i = 0; i < BITS; i++)
+          if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
+            if (unknowns < 20)
+              $display("UNKNOWN %s at %0.1f ns", bit_name(i), $realtime);
+            unknowns++;
+          end
       end
+    end
   end
 
   always @(posedge done) if (armed) dones++;
