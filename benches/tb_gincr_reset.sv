@@ -27,7 +27,7 @@ module tb_gincr_reset;
   gincr_model dut (.*);
 
   // The sequencer's own int_rst is no port of the model, so it is reached by
-  // its hierarchical name. A renamed instance stops the compile.
+  // its hierarchical name. logic.py finds the instance name in the model.
   assign int_rst = dut.`SEQUENCER.int_rst;
 
   // first rising edge at one period, so edges fall on whole periods
