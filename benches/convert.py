@@ -84,6 +84,15 @@ def error_mv(codes, n, vref=VREF):
     return 1e3 * max(errors)
 
 
+def model_diff_mv(codes, model_codes, n, vref=VREF):
+    """Largest difference between transistor and model conversions of the same inputs, in mV."""
+    for key in INPUTS:
+        if key not in codes or key not in model_codes:
+            raise ConversionError(f"no transistor and model code pair for input {key}")
+    return 1e3 * max(abs(volts(codes[key], n, vref) - volts(model_codes[key], n, vref))
+                     for key in INPUTS)
+
+
 def power_uw(supply_current, vdd):
     """Supply power from the average current drawn from vdd (ngspice sign: negative)."""
     return -supply_current * vdd * 1e6
@@ -301,6 +310,23 @@ def run_decks(folder, decks):
 
 
 # ------------------------------------------------------------------------------
+# Model at the same corner
+# ------------------------------------------------------------------------------
+def model_codes(n, root):
+    """The real-number model's codes for the three inputs, from block runs at this corner."""
+    sys.path.insert(0, str(Path(root, "model")))
+    import model
+    try:
+        folder, params, _, _, _ = model.corner_params()
+        codes = model.dc_codes(n, list(INPUTS.values()), folder, params)
+    except model.ModelError as error:
+        raise ConversionError(f"model: {error}") from None
+    if len(codes) != len(INPUTS):
+        raise ConversionError(f"model gave {len(codes)} codes for {len(INPUTS)} inputs")
+    return dict(zip(INPUTS, codes))
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 def main(argv):
@@ -325,6 +351,12 @@ def main(argv):
         runs = {key: read_log(text) for key, text in run_decks(folder, decks).items()}
         elapsed = time.time() - started
         result = figures(n, runs, vdd)
+        if n == 64:
+            model = model_codes(n, root)
+            result["model_diff_mv"] = model_diff_mv(
+                {key: result[f"code_{key}"] for key in INPUTS}, model, n)
+            for key in INPUTS:
+                result[f"model_code_{key}"] = model[key]
     except ConversionError as error:
         print(f"convert.py: {error}", file=sys.stderr)
         return 1

@@ -78,6 +78,32 @@ def test_error_needs_all_three_codes():
         convert.error_mv({"xm": -4687, "xp": 4687}, 64)
 
 
+def test_model_difference_at_n64():
+    # 3 LSB of 64.0 uV at -0.3 V is the largest difference
+    codes = {"xm": -4687, "x0": 0, "xp": 4687}
+    model = {"xm": -4690, "x0": 1, "xp": 4687}
+    assert convert.model_diff_mv(codes, model, 64) == pytest.approx(0.192, abs=1e-3)
+
+
+def test_model_difference_takes_the_worse_input_in_both_orders():
+    codes = {"xm": -4687, "x0": 0, "xp": 4687}
+    assert convert.model_diff_mv(codes, {"xm": -4686, "x0": 0, "xp": 4692}, 64) == \
+        pytest.approx(0.320, abs=1e-3)
+    assert convert.model_diff_mv(codes, {"xm": -4692, "x0": 0, "xp": 4686}, 64) == \
+        pytest.approx(0.320, abs=1e-3)
+    # the sign of the difference does not matter
+    assert convert.model_diff_mv(codes, {"xm": -4682, "x0": 0, "xp": 4687}, 64) == \
+        pytest.approx(0.320, abs=1e-3)
+
+
+def test_model_difference_needs_every_input():
+    codes = {"xm": -4687, "x0": 0, "xp": 4687}
+    with pytest.raises(convert.ConversionError):
+        convert.model_diff_mv(codes, {"xm": -4687, "xp": 4687}, 64)
+    with pytest.raises(convert.ConversionError):
+        convert.model_diff_mv({"x0": 0}, codes, 64)
+
+
 def test_power_sign_and_scale():
     assert convert.power_uw(-100e-6, 1.2) == pytest.approx(120.0)
 
