@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all seq test covering signoff speed crossed convert ci clean layout netlist layout-png
+.PHONY: all seq test covering signoff speed crossed convert ci clean layout netlist layout-png model-plots
 
 all: seq
 
@@ -62,6 +62,12 @@ build/layout/gincr_int1_sim.spice: build/layout/gincr_int1.gds layout/extreduce.
 
 layout-png: build/layout/gincr_int1.gds
 	$(PYTHON_EXE) doc/layout_png.py $< doc/gincr_int1_layout.png
+
+# Datasheet plots from the model bench at tt (needs matplotlib)
+model-plots: seq netlist
+	rm -rf build/model_tt
+	$(SIGNOFF) sim signoff/gincr.toml model --corner tt --out build/model_tt
+	$(PYTHON) doc/model_plots.py build/model_tt/spec/model/tt doc
 
 # ------------------------------------------------------------------------------
 # Sign-off
