@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all seq test covering signoff speed crossed convert ci clean layout netlist layout-png
+.PHONY: all seq test covering signoff speed crossed convert ci clean layout netlist layout-png flow
 
 all: seq
 
@@ -62,6 +62,12 @@ build/layout/gincr_int1_sim.spice: build/layout/gincr_int1.gds layout/extreduce.
 
 layout-png: build/layout/gincr_int1.gds
 	$(PYTHON_EXE) doc/layout_png.py $< doc/gincr_int1_layout.png
+
+# ------------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow (results in build/flow)
+# ------------------------------------------------------------------------------
+flow:
+	bash flow/flow.sh
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -764,3 +764,22 @@ worst at ff_70c_1v08.
    it on the 250 fF units. The converter configuration now simulates the
    netlist of layout/extreduce.py, which adds mm_ok=1 to every MIM unit of
    the extraction, so int1_offset draws capacitor mismatch there too.
+
+7. Sequencer flow
+=================
+
+``make flow`` runs the sequencer through the kit's stock OpenROAD flow and
+times the routed layout at the slow and fast corners with a 5% derate.
+
+7.1 Sequencer power above its budget, still open
+   The flow gives 152.0 uW at typical, with cmp at 0.5 transitions a period
+   and mode and rst_n held, against the 20 uW that the architecture allows
+   the logic. The Smart-DEM weights and ranks are recomputed every cycle by
+   about 3,400 gates (eight adders, a minimum search, eight subtractors and
+   56 nine-bit compares), and OpenSTA propagates the input activity through
+   these XOR-rich adders as if every input were independent, which
+   overstates their toggling. A zero-delay simulation of the routed netlist
+   over three N = 64 conversions at 0.1 V, read back into OpenSTA, gave
+   29.4 uW, which leaves out glitches. The power goal of the specification
+   (transistor power plus logic power, at most 300 uW) holds with the larger
+   figure, 116.1 uW plus 152.0 uW.

@@ -77,6 +77,7 @@ A code converts to volts as x = result Vref / (4 M), with M = (N-1)(N-2)/2, whic
 |---|---|
 | spice/ | one SPICE subcircuit a block, the parents gincr_quant and gincr |
 | rtl/ | sequencer and its d_cosim wrapper |
+| flow/ | stock OpenROAD flow of the sequencer: settings, constraints, timing script and figures |
 | layout/ | Magic Tcl script of the drawn first integrator, and the reduction of its extraction that the converter benches simulate |
 | benches/ | ngspice decks, the conversion, speed and noise scripts, the crossed corners |
 | signoff/ | sign-off configurations, locked limits and the pending list |
@@ -85,7 +86,7 @@ A code converts to volts as x = result Vref / (4 M), with M = (N-1)(N-2)/2, whic
 
 ## 4. Use
 
-`signoff` (the project's sign-off command on the chip machine) is required, together with ngspice with d_cosim, Verilator, Icarus Verilog and Magic. Only its last line `SIGNOFF PASS` means signed off.
+`signoff` (the project's sign-off command on the chip machine) is required, together with ngspice with d_cosim, Verilator, Icarus Verilog, Magic and OpenROAD-flow-scripts (found through `FLOW_HOME`). Only its last line `SIGNOFF PASS` means signed off.
 
 Convert -0.3, 0 and +0.3 V at the typical corner and N = 256, three ngspice processes side by side, with the first integrator extracted (about 90 minutes of a core for each, longer than the bench's bound in the configuration; the runs still stop near 200 us, as design failure 4.7 records):
 
@@ -96,3 +97,5 @@ Run the tests, the covering block benches and the whole sign-off, as CI does (ab
     make ci
 
 `make speed` times ten cycles of the converter at tt and prints the seconds a cycle with the device count by block, and `make crossed` runs each block's shortest benches at the crossed corners.
+
+`make flow` takes the sequencer through the kit's stock OpenROAD flow into build/flow, times the routed layout at the slow and fast corners with a 5% derate, and prints the violations, the worst slacks, the power at typical and the clock-to-sel delay (about 11 minutes on 3 cores).
