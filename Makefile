@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all seq test covering signoff speed crossed convert ci clean layout netlist layout-png model-plots
+.PHONY: all seq test covering signoff speed crossed convert ci clean layout netlist layout-png model-plots flow
 
 all: seq
 
@@ -68,6 +68,12 @@ model-plots: seq netlist
 	rm -rf build/model_tt
 	$(SIGNOFF) sim signoff/gincr.toml model --corner tt --out build/model_tt
 	$(PYTHON) doc/model_plots.py build/model_tt/spec/model/tt doc
+
+# ------------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow (results in build/flow)
+# ------------------------------------------------------------------------------
+flow:
+	bash flow/flow.sh
 
 # ------------------------------------------------------------------------------
 # Sign-off

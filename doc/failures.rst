@@ -766,8 +766,7 @@ worst at ff_70c_1v08.
    the extraction, so int1_offset draws capacitor mismatch there too.
 
 7. Model
-========
-
+=
 7.1 Figure file not bound in Icarus
    Icarus 13 stops with "Unable to bind variable" when one string
    parameter is set from another, so the harness could not hand its file
@@ -790,3 +789,22 @@ worst at ff_70c_1v08.
    about 2 mV. The excess of 1.9 uV a residue stays within the 180 uV of
    margin of the budget, and the comparator offset stands unmet in the
    pending list.
+=======
+8. Sequencer flow
+=================
+
+``make flow`` runs the sequencer through the kit's stock OpenROAD flow and
+times the routed layout at the slow and fast corners with a 5% derate.
+
+8.1 Sequencer power above its budget, still open
+   The flow gives 152.0 uW at typical, with cmp at 0.5 transitions a period
+   and mode and rst_n held, against the 20 uW that the architecture allows
+   the logic. The Smart-DEM weights and ranks are recomputed every cycle by
+   about 3,400 gates (eight adders, a minimum search, eight subtractors and
+   56 nine-bit compares), and OpenSTA propagates the input activity through
+   these XOR-rich adders as if every input were independent, which
+   overstates their toggling. A zero-delay simulation of the routed netlist
+   over three N = 64 conversions at 0.1 V, read back into OpenSTA, gave
+   29.4 uW, which leaves out glitches. The power goal of the specification
+   (transistor power plus logic power, at most 300 uW) holds with the larger
+   figure, 116.1 uW plus 152.0 uW.

@@ -84,6 +84,7 @@ A code converts to volts as x = result Vref / (4 M), with M = (N-1)(N-2)/2, whic
 | spice/ | one SPICE subcircuit a block, the parents gincr_quant and gincr |
 | rtl/ | sequencer and its d_cosim wrapper |
 | model/ | real-number SystemVerilog model, its stimulus harness and the model bench script |
+| flow/ | stock OpenROAD flow of the sequencer: settings, constraints, timing script and figures |
 | layout/ | Magic Tcl script of the drawn first integrator, and the reduction of its extraction that the converter benches simulate |
 | benches/ | ngspice decks, the conversion, speed and noise scripts, the crossed corners, the logic testbenches and their script |
 | signoff/ | sign-off configurations, locked limits and the pending list |
@@ -92,7 +93,7 @@ A code converts to volts as x = result Vref / (4 M), with M = (N-1)(N-2)/2, whic
 
 ## 4. Use
 
-`signoff` (the project's sign-off command on the chip machine) is required, together with ngspice with d_cosim, Verilator, Icarus Verilog and Magic. Only its last line `SIGNOFF PASS` means signed off.
+`signoff` (the project's sign-off command on the chip machine) is required, together with ngspice with d_cosim, Verilator, Icarus Verilog, Magic and OpenROAD-flow-scripts (found through `FLOW_HOME`). Only its last line `SIGNOFF PASS` means signed off.
 
 Convert -0.3, 0 and +0.3 V at the typical corner and N = 256, three ngspice processes side by side, with the first integrator extracted (about 90 minutes of a core for each, longer than the bench's bound in the configuration; the runs still stop near 200 us, as design failure 4.7 records):
 
@@ -127,3 +128,4 @@ The bench prints the following figures, all from the model.
 | v1_peak_mv, v2_peak_mv, residue_uv | N = 64, 161 DC levels across +-0.4 V, comparator offsets drawn with 3.7 mV sigma at the comparator, noise and mismatch off |
 
 `python3 model/model.py dc 64 X ...`, run inside a command bench, makes the same block runs and prints one model code for each DC input X (V) at N = 64, with noise and mismatch off as in the transistor runs.
+`make flow` takes the sequencer through the kit's stock OpenROAD flow into build/flow, times the routed layout at the slow and fast corners with a 5% derate, and prints the violations, the worst slacks, the power at typical and the clock-to-sel delay (about 11 minutes on 3 cores).
