@@ -1,0 +1,245 @@
+===============================
+gincr incremental ADC datasheet
+===============================
+
+1. Description
+==============
+
+gincr is a second-order incremental ADC for the ECG and EEG channel of a
+wearable patch on IHP SG13G2. Each conversion resets both integrators, runs
+N = 64 or N = 256 periods of a 1 MHz clock through a feed-forward loop with a
+9-level quantizer, and returns the double-accumulated sum of the quantizer
+codes as an 18-bit signed result. The first integrator's 8-element bipolar
+capacitor DAC is linearised by Smart-DEM, which runs in the sequencer beside
+the double accumulator.
+
+The IP is built from sg13_lv MOS devices, cap_cmim capacitors and rppd
+resistors and runs from 1.08 to 1.32 V at 0 to 70 C. Every node that a switch
+touches sits at vcmi (about 0.3 V) or is passed by a bootstrapped NMOS, so the
+switches pass the whole input span at 1.08 V and 0 C. The first integrator
+and its common-centroid DAC array are drawn. The other blocks are
+schematics with estimated wire loads, and the sequencer goes through the
+kit's stock OpenROAD flow.
+
+2. Ports
+========
+
+The IP has the following ports. The DAC and the quantizer ladder take their
+references on separate pins, so the ladder's current never flows through the
+DAC's source impedance.
+
+================== =========== ===================================================
+Port               Direction   Function
+================== =========== ===================================================
+vdd, vss           supply      1.08 to 1.32 V
+vinp, vinn         analog in   input, 0.6 V common mode, +-0.4 V differential span
+vrefp, vrefn       analog in   DAC reference, 0.85 V and 0.35 V, decoupled, source
+                               of at most 50 ohm
+vrefp_q, vrefn_q   analog in   ladder reference, the same levels
+clk                digital in  1 MHz, 50% duty
+rst_n              digital in  reset, low active, asserted asynchronously,
+                               released in step with clkd
+mode               digital in  0 selects N = 64, 1 selects N = 256, sampled as
+                               each conversion starts
+done               digital out high for one clkd period when result is loaded,
+                               once per conversion
+result[17:0]       digital out signed conversion code, held until the next done
+result_n256        digital out the mode that produced result
+================== =========== ===================================================
+
+A code converts to the differential input as x = result Vref / (4 M), where
+Vref = vrefp - vrefn and M = (N - 1)(N - 2) / 2. Inputs beyond the span clamp
+at full scale.
+
+3. Timing
+=========
+
+The clock generator derives every phase from clk. The table gives the edges
+at tt, measured by the clkgen bench of ``make covering`` in the CI run of the
+previous landing, whose clock generator is unchanged. The slow corner
+(ss_cold) moves the p1s fall to 551 ns and the clkd rise to 534 ns.
+
+======== ========= ========= =====================================================
+Phase    Rises     Falls     Use
+======== ========= ========= =====================================================
+p1       9.5 ns    502.3 ns  bottom plates to vcmi, second integrator samples v1
+p1d      9.5 ns    504.9 ns  first integrator's left plates to the input
+p1s      8.5 ns    539.9 ns  summing inputs held until the decision is latched
+strobe   507.0 ns  529.2 ns  comparators evaluate, reset together as it falls
+clkd     527.2 ns  1022.6 ns sequencer clock, registers cmp and presents sel
+p2, p2d  554.8 ns  1002.5 ns charge transfer and DAC references, held off while
+                             int_rst is high
+======== ========= ========= =====================================================
+
+The sequencer ranks the DAC weights one cycle ahead, so the only path from
+clkd to sel is a compare of the registered code against registered ranks. The
+flow gives 2.90 ns for it at the slow corner with a 5% derate (``flow``
+bench, ``signoff sim``), within the 20 ns between clkd and p2, and the
+transistor runs carry 5 ns on the sequencer's output bridge. The integrator
+reset (int_rst) is high from the clkd edge of cycle N to that of cycle 1,
+with no transfer in that phase 2, so the first code is the quantized input.
+done rises at the clkd edge that ends cycle N - 2, when result is loaded,
+and result holds until the next done.
+
+4. Operating modes
+==================
+
+Both modes run the same circuit at the same clock, so the supply current is
+the same. The table gives the figures of each mode. Noise is an estimate from
+.noise of the extracted first integrator plus kT/C, since ngspice has no
+periodic noise analysis, at the worst of the three corners.
+
+=============================== ============== ==============
+Figure                          N = 64         N = 256
+=============================== ============== ==============
+Conversion rate                 15.6 kS/s      3.906 kS/s
+LSB                             64.0 uV        3.86 uV
+Full scale                      +-7812         +-129540
+Input noise, estimate (ff_hot)  21.89 uV rms   12.53 uV rms
+Model noise at 0 V (tt)         not run        10.54 uV rms
+Transistor power (tt)           116.1 uW       not run
+Sequencer power (flow, typ)     152.0 uW       152.0 uW
+=============================== ============== ==============
+
+The transistor power is that of convert64 at 1.2 V and 27 C in CI, without
+the reference and ladder currents. ngspice sees no current in the
+sequencer, whose power comes from the flow with cmp toggling at half the
+clock rate, propagated through the logic by OpenSTA. The total of 268.1 uW
+meets the limit of 300 uW. The sequencer's figure is far above the 20 uW
+that the architecture allows for the logic (design failure 8.1).
+
+5. Performance
+==============
+
+The table gives every row of the specification with its figure, the corner
+that gave the worst value, the source and the run. "CI" is ``signoff run
+signoff/gincr.toml`` in ``.ci/run`` on a clean clone. "signoff sim" is the
+bench run alone at each corner on this landing's commit. "Extracted" means
+the first integrator's Magic extraction (capacitance only), reduced as
+described in Section 7.
+
+============================ ============ =============== ======== ============ =============
+Row                          Limit        Figure          Corner   Source       Run
+============================ ============ =============== ======== ============ =============
+convert_typ, N = 256         <= 0.5 mV    no figure, the  tt       extracted    CI
+                                          run stops
+convert, N = 64              <= 0.5 mV    0.0128 mV       tt,      extracted    CI
+                                                          ss_cold
+convert, N = 64              <= 0.5 mV    no figure, the  ff_hot   extracted    CI
+                                          -0.3 V run
+                                          stops
+power                        <= 300 uW    116.1 uW        tt       extracted    CI
+offset, 30 samples           <= 4 mV      0.759 mV        tt       extracted    CI
+noise256                     <= 15 uV     12.53 uV        ff_hot   extracted,   CI
+                                                                   estimate
+noise64                      <= 30 uV     21.89 uV        ff_hot   extracted,   CI
+                                                                   estimate
+settle, 0.1% of a DAC step   <= 350 ns    261.5 ns        ss_cold  extracted    CI
+span at 1.08 V and 0 C       <= 50 uV     40.85 uV        ff       extracted    CI
+loop1                        >= 60 deg    64.75 deg       ff_hot   schematic    CI
+loop1_cm                     >= 45 deg    94.81 deg       ss_cold  schematic    CI
+loop2                        >= 60 deg    68.77 deg       ff_hot   schematic    CI
+loop2_cm                     >= 45 deg    117.8 deg       ff_hot   schematic    CI
+startup                      <= 10 us     3.85 us         ss_cold  schematic    CI
+sndr, N = 256                >= 80 dB     88.36 dB        ff_hot   model        signoff sim
+inl, N = 256                 <= 30 uV     2.10 uV         ss_cold  model        signoff sim
+agree, N = 64                <= 0.3 mV    0 mV            tt       model and    local run
+                                                                   transistors
+logic                        0            0               none     model, RTL   signoff sim
+logic_checked                >= 1000      1147            none     model, RTL   signoff sim
+logic_reset                  0            0               none     RTL          signoff sim
+flow_violations              0            0               none     flow         signoff sim
+setup_slack, 5% derate       >= 0 ns      17.10 ns        slow     flow         signoff sim
+hold_slack, 5% derate        >= 0 ns      0.123 ns        fast     flow         signoff sim
+noise256_stretch             <= 10 uV     12.53 uV,       ff_hot   extracted,   CI
+                                          missed                   estimate
+sndr_stretch                 >= 88 dB     88.36 dB        ff_hot   model        signoff sim
+============================ ============ =============== ======== ============ =============
+
+The transistor figures come from the CI run of the previous landing, whose
+circuits, benches and simulator settings this landing keeps. The agreement
+figure compares the model's codes at tt (-4687, 0 and +4687, from a run of
+``model/model.py dc`` on the tt netlist) with the transistor codes of that
+CI run. The transient runs of the whole converter stop with a timestep too
+small at one phase of the clock generator (design failure 4.7), so
+convert_typ has no figure, and convert and agree have none at ff_hot. These
+rows are listed in ``signoff/pending``.
+
+The model's figures take their parameters from block runs at the same
+corner: the first and second integrators' transients (gain, leakage,
+settling error, offset), the quantizer bench (thresholds), the summing
+capacitors of the netlist and int1_noise (white and 1/f noise at the
+virtual ground). Its SNDR uses 1024 conversions of a 0.4 V peak sine at
+195.3 Hz with 0.2% sigma of fixed-seed element mismatch and noise on. The
+bins of the window's DC lobe, below about 34 Hz, are filled at the median noise
+density instead of being counted.
+
+6. Linearity
+============
+
+Smart-DEM gives each DAC element the same accumulated weight within a
+conversion, so element mismatch leaves almost no trace in the result. The
+model's DC INL over 64 levels across +-0.4 V at N = 256, with the same 0.2%
+element mismatch and noise off, is given below for Smart-DEM and for a fixed
+selection of the first p elements.
+
+=========== ============ ==================
+Corner      Smart-DEM    Fixed selection
+=========== ============ ==================
+tt          2.07 uV      242.7 uV
+ss_cold     2.10 uV      237.2 uV
+ff_hot      2.03 uV      272.7 uV
+=========== ============ ==================
+
+The figures come from the model bench (``signoff sim signoff/gincr.toml
+model``) at each corner. The plots below are from its run at tt, drawn by
+``make model-plots`` with doc/model_plots.py.
+
+.. image:: model_inl.png
+
+.. image:: model_spectrum.png
+
+The largest residue over a sweep of 161 DC levels at N = 64 with comparator
+offsets of 3.7 mV sigma is 58.4 uV at tt, 61.9 uV at ss_cold and 61.3 uV at
+ff_hot, against the
+60 uV that the accuracy budget holds for each of the two residues that the
+conversion rows subtract (design failure 7.3).
+
+7. Area
+=======
+
+The drawn first integrator measures 112,877 um2 (``signoff run
+signoff/gincr_int1.toml`` in CI). Its devices alone take 15,913 um2, so the
+drawn block is 7.1 times its device area, most of it the ring of dummy
+capacitors and the spacing of the common-centroid array. The undrawn analog
+blocks hold 25,908 um2 of devices (doc/area_estimate.py on the schematics).
+The table gives the estimate for each block at the same ratio.
+
+================= ============= ================
+Block             Devices       Estimate
+================= ============= ================
+gincr_int1        15,913 um2    112,877 um2 drawn
+gincr_int2        2,820 um2     20,000 um2
+gincr_sum         2,425 um2     17,200 um2
+gincr_quant       14,587 um2    103,500 um2
+gincr_clkgen      1,447 um2     10,300 um2
+gincr_bias        4,629 um2     32,800 um2
+sequencer         45,130 um2    136,000 um2 die
+                  of cells      (flow, 40%)
+Total                           about 0.43 mm2
+================= ============= ================
+
+The sequencer's die is that of the flow at 40% core utilisation, about
+369 um square.
+
+8. Open items
+=============
+
+The whole converter's transient runs stop with a timestep too small at one
+phase of the clock generator, once in about 25 to 250 cycles depending on
+the corner. convert_typ, convert at ff_hot and agree at ff_hot have no
+figure until that is fixed. The converter costs 20.78 s of CPU a cycle at tt
+(``make speed``) against a budget of 8 s, the comparator's offset is 3.7 mV
+sigma against about 2 mV, and the sequencer's power is above its budget.
+Each is listed with its attempts in ``signoff/pending`` and in the design
+failures.
