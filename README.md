@@ -22,35 +22,38 @@ gincr is a second-order incremental ADC for the ECG and EEG channel of a wearabl
 
 ## 1. Results
 
-The table below gives every row of the specification with its latest figure. The first integrator is drawn, and every bench that instantiates it simulates its extracted netlist (capacitance only, with the fingers of each device merged and the couplings between logic nets taken to ground by layout/extreduce.py). int1_loop breaks the loops inside OTA1 and therefore instantiates the amplifier's schematic. The other blocks are schematics with estimated wire loads. Noise figures are estimates from .noise, since ngspice has no periodic noise analysis.
+The table below follows the datasheet (doc/datasheet.rst), which gives the timing, both modes, the area and the model's INL with fixed element selection. The first integrator is drawn, and every bench that instantiates it simulates its extracted netlist (capacitance only, with the fingers of each device merged and the couplings between logic nets taken to ground by layout/extreduce.py). int1_loop breaks the loops inside OTA1 and therefore instantiates the amplifier's schematic. The other blocks are schematics with estimated wire loads. Noise figures are estimates from .noise, since ngspice has no periodic noise analysis.
 
-| Row | Limit | Figure | Where | Run | Source |
+| Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| convert_typ, N = 256 error at +-0.3 V | at most 0.5 mV | unmet, the bench reaches its 60-minute bound (21 s of CPU a cycle), and its runs stop near 200 us in a local run | tt | CI | extracted int1 |
-| convert, N = 64 error at +-0.3 V | at most 0.5 mV | 0.0128 mV at tt and ss_cold; unmet at ff_hot, where the -0.3 V run stops at 27.53 us | all | CI | extracted int1 |
-| power at 1.2 V, 27 C | at most 300 uW | 116.1 uW | tt | CI | extracted int1 |
-| offset, 30 mismatch samples | at most 4 mV | 0.759 mV (worst sample), transistor and capacitor mismatch | tt | CI | extracted |
-| noise256 | at most 15 uV | 12.53 uV | ff_hot (worst) | CI | extracted, estimate from .noise |
-| noise64 | at most 30 uV | 21.89 uV | ff_hot (worst) | CI | extracted, estimate from .noise |
-| settle, 0.1% of a full DAC step | at most 350 ns | 261.5 ns | ss_cold (worst) | CI | extracted |
-| span, sampled-voltage error at 1.08 V, 0 C | at most 50 uV | 40.85 uV | ff_hot process (worst) | CI | extracted |
-| loop1, OTA1 phase margin | at least 60 deg | 64.75 deg | ff_hot (worst) | CI | OTA1 schematic |
-| loop1_cm, OTA1 common-mode phase margin | at least 45 deg | 94.81 deg | ss_cold (worst) | CI | OTA1 schematic |
-| loop2, OTA2 phase margin | at least 60 deg | 68.77 deg | ff_hot (worst) | CI | schematic |
-| loop2_cm, OTA2 common-mode phase margin | at least 45 deg | 117.8 deg | ff_hot (worst) | CI | schematic |
-| startup, bias after a supply ramp | at most 10 us | 3.85 us | ss_cold (worst) | CI | schematic |
-| noise256_stretch | at most 10 uV | 12.53 uV, missed | ff_hot | CI | extracted |
-| sndr, N = 256 with 0.2% element mismatch and noise | at least 80 dB | 88.36 dB | ff_hot (worst) | signoff sim | model |
-| sndr_stretch | at least 88 dB | 88.36 dB, met | ff_hot (worst) | signoff sim | model |
-| inl, N = 256 with 0.2% element mismatch, Smart-DEM | at most 30 uV | 2.10 uV | ss_cold (worst) | signoff sim | model |
-| INL with fixed element selection (datasheet) | | 272.7 uV | ff_hot (worst) | signoff sim | model |
-| agree | | not built | | | model |
-| logic, mismatches against the ideal Smart-DEM and double accumulator | at most 0 | 0 | no corner | signoff sim | model and RTL in Icarus |
-| logic_checked, conversion codes checked | at least 1000 | 1147 | no corner | signoff sim | model and RTL in Icarus |
-| logic_reset, unknown output bits after reset | at most 0 | 0 | no corner | signoff sim | model and RTL in Icarus |
-| flow_violations, setup_slack, hold_slack, logic_power | | not built | | | flow |
+| convert_typ, N = 256 error at +-0.3 V | at most 0.5 mV | no figure, the runs stop with a timestep too small (design failure 4.7) | tt | extracted | CI |
+| convert, N = 64 error at +-0.3 V | at most 0.5 mV | 0.0128 mV; no figure at ff_hot, where the -0.3 V run stops | tt, ss_cold | extracted | CI |
+| power at 1.2 V, 27 C | at most 300 uW | 116.1 uW | tt | extracted | CI |
+| offset, 30 mismatch samples | at most 4 mV | 0.759 mV (worst sample), transistor and capacitor mismatch | tt | extracted | CI |
+| noise256 | at most 15 uV | 12.53 uV | ff_hot (worst) | extracted, estimate | CI |
+| noise64 | at most 30 uV | 21.89 uV | ff_hot (worst) | extracted, estimate | CI |
+| settle, 0.1% of a full DAC step | at most 350 ns | 261.5 ns | ss_cold (worst) | extracted | CI |
+| span, sampled-voltage error at 1.08 V, 0 C | at most 50 uV | 40.85 uV | ff process (worst) | extracted | CI |
+| loop1, OTA1 phase margin | at least 60 deg | 64.75 deg | ff_hot (worst) | OTA1 schematic | CI |
+| loop1_cm, OTA1 common-mode phase margin | at least 45 deg | 94.81 deg | ss_cold (worst) | OTA1 schematic | CI |
+| loop2, OTA2 phase margin | at least 60 deg | 68.77 deg | ff_hot (worst) | schematic | CI |
+| loop2_cm, OTA2 common-mode phase margin | at least 45 deg | 117.8 deg | ff_hot (worst) | schematic | CI |
+| startup, bias after a supply ramp | at most 10 us | 3.85 us | ss_cold (worst) | schematic | CI |
+| sndr, N = 256, 0.2% element mismatch, noise on | at least 80 dB | 88.36 dB | ff_hot (worst) | model | signoff sim |
+| inl, N = 256, 0.2% element mismatch, Smart-DEM | at most 30 uV | 2.10 uV | ss_cold (worst) | model | signoff sim |
+| agree, model against transistors at N = 64 | at most 0.3 mV | 0 mV; no figure at ff_hot | tt | model and extracted | local run |
+| logic, mismatches against the ideal Smart-DEM and double accumulator | 0 | 0 | no corner | model and RTL in Icarus | signoff sim |
+| logic_checked, conversion codes checked | at least 1000 | 1147 | no corner | model and RTL in Icarus | signoff sim |
+| logic_reset, unknown output bits after reset | 0 | 0 | no corner | RTL in Icarus | signoff sim |
+| flow_violations | 0 | 0 | no corner | flow | signoff sim |
+| setup_slack, 5% derate | at least 0 ns | 17.10 ns | slow | flow | signoff sim |
+| hold_slack, 5% derate | at least 0 ns | 0.123 ns | fast | flow | signoff sim |
+| logic_power (stretch, no limit) | | 152.0 uW | typical | flow | signoff sim |
+| total_power_uw (goal) | at most 300 uW | 268.1 uW | tt and typical | extracted and flow | CI and signoff sim |
+| noise256_stretch | at most 10 uV | 12.53 uV, missed | ff_hot | extracted, estimate | CI |
+| sndr_stretch | at least 88 dB | 88.36 dB | ff_hot | model | signoff sim |
 
-"signoff sim" is `signoff sim signoff/gincr.toml model` at each of the three corners, run on this landing's model (about 4 minutes a corner, of which the block runs take 90 s). "CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone of this landing's circuits (60 min 35 s on 8 cores). The drawn first integrator is also signed off on its own by `signoff run signoff/gincr_int1.toml` (kind analog), which gave SIGNOFF PASS in the same run: no DRC error, an LVS match, settling of at most 256.9 ns on Magic's extraction, 112,877 um2, and the planted layout fault caught. Block figures outside the locked rows, such as the quantizer thresholds and the comparator's decision time, are printed by `make covering`. The crossed corners of `make crossed` are recorded in the design review.
+"CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone of the previous landing, whose circuits, benches and simulator settings this landing keeps (60 min 35 s on 8 cores). "signoff sim" is `signoff sim signoff/gincr.toml BENCH` alone at each corner on this landing's commit. The agreement figure compares the model's codes at tt, from a local run of `model/model.py dc`, with the transistor codes of that CI run; convert64 now prints it at every corner. The drawn first integrator is also signed off on its own by `signoff run signoff/gincr_int1.toml` (kind analog), which gave SIGNOFF PASS in the same CI run: no DRC error, an LVS match, settling of at most 256.9 ns on Magic's extraction, 112,877 um2, and the planted layout fault caught. Block figures outside the locked rows, such as the quantizer thresholds and the comparator's decision time, are printed by `make covering`. The crossed corners of `make crossed` are recorded in the design review.
 
 The layout of the first integrator, drawn by `make layout` and pictured by `make layout-png`, is shown below.
 
@@ -105,6 +108,8 @@ Run the tests, the covering block benches and the whole sign-off, as CI does (ab
 
 `make speed` times ten cycles of the converter at tt and prints the seconds a cycle with the device count by block, and `make crossed` runs each block's shortest benches at the crossed corners.
 
+`make flow` takes the sequencer through the kit's stock OpenROAD flow into build/flow, times the routed layout at the slow and fast corners with a 5% derate, and prints the violations, the worst slacks, the power at typical and the clock-to-sel delay (about 11 minutes on 3 cores). `make model-plots` draws the datasheet's spectrum and INL plots from the model bench at tt.
+
 ## 5. Model
 
 model/gincr_model.sv is a real-number model of the loop of Section 1 around the unchanged sequencer rtl/gincr_seq.sv, which it clocks at clkd, 530 ns after each rising clk edge, as in the transistor circuit. Each cycle it samples x at the end of p1, compares y = x + 4 v1 + 2 v2 with the eight thresholds at the strobe and, in p2, moves both integrators by their gains with leakage, settling error and offset, or clears them while int_rst is high. The DAC elements carry a fixed-seed error of 0.2% sigma, and the noise is white per sample plus a seeded 1/f sequence at the virtual ground (40 poles from 0.5 Hz, two an octave). With no figure file it runs on nominal figures. The model bench (`signoff sim signoff/gincr.toml model --corner tt`) first simulates the blocks at the corner, two ngspice runs at a time, and takes the model's figures from them as the table below lists.
@@ -128,4 +133,3 @@ The bench prints the following figures, all from the model.
 | v1_peak_mv, v2_peak_mv, residue_uv | N = 64, 161 DC levels across +-0.4 V, comparator offsets drawn with 3.7 mV sigma at the comparator, noise and mismatch off |
 
 `python3 model/model.py dc 64 X ...`, run inside a command bench, makes the same block runs and prints one model code for each DC input X (V) at N = 64, with noise and mismatch off as in the transistor runs.
-`make flow` takes the sequencer through the kit's stock OpenROAD flow into build/flow, times the routed layout at the slow and fast corners with a 5% derate, and prints the violations, the worst slacks, the power at typical and the clock-to-sel delay (about 11 minutes on 3 cores).
