@@ -106,8 +106,11 @@ that printed it. Figures come from the schematic with estimated wire loads.
        dac_neighbour in the layout script (lvs), and both show the fault
        caught in CI. The Smart-DEM fault dem_largest gives 73,691
        mismatches in row logic (``signoff sim`` of the logic bench on a
-       patched copy), against none without it. The Cint2 fault comes with
-       the model and is listed in signoff/pending.
+       patched copy), against none without it. The Cint2 fault cint2_half
+       doubles the second integrator's gain measured by the model bench's
+       int2 run (1.98) and brings sndr to 73.93 dB at tt against 89.06 dB
+       without it (``signoff sim`` of the model bench on a patched copy).
+       Both are ``[[fault]]`` entries of ``signoff run``.
    * - R7
      - convert256 as one process takes 40 to 65 minutes.
      - Serious
@@ -124,8 +127,12 @@ that printed it. Figures come from the schematic with estimated wire loads.
      - The residue bound of 2 x 60 uV was understated above 0.375 V.
      - Minor
      - The accuracy budget holds 2 x 60 uV of residue.
-     - The real-number model's DC sweep, not built yet. Listed in
-       signoff/pending.
+     - The model bench sweeps 161 DC levels over +-0.4 V at N = 64 with
+       comparator offsets of 3.7 mV sigma and prints the largest v1, v2
+       and residue: 58.4, 61.9 and 61.3 uV of residue at tt, ss_cold and
+       ff_hot (``signoff sim``), slightly above 60 uV at the two extreme
+       corners (design failure 7.3), within the accuracy budget's margin of
+       180 uV.
    * - R9
      - done appeared only when the result changed, and the mode of a result
        was unknown.
@@ -143,9 +150,12 @@ that printed it. Figures come from the schematic with estimated wire loads.
      - Minor
      - The flow reports the sequencer power, and the locked goal
        total_power_uw adds it.
-     - The flow is not built yet, so the goal is listed in signoff/pending.
-       tests/test_convert.py checks the power arithmetic with a known
-       current.
+     - The flow bench prints the sequencer's power at typical, 152.0 uW
+       with cmp toggling at half the clock rate (``signoff sim``), and the
+       goal total_power_uw adds it to convert64's 116.1 uW (CI), 268.1 uW
+       against 300 uW. The logic alone is above the 20 uW that the plan
+       allows it (design failure 8.1). tests/test_convert.py checks the
+       power arithmetic with a known current.
 
 2. Review of the first landing
 ==============================
@@ -262,8 +272,14 @@ the fix and the covering run.
      - White per-sample noise in the model would pass the 88 dB stretch row
        falsely.
      - Minor
-     - The model adds a seeded 1/f sequence at v_g.
-     - The model is not built yet. Listed in signoff/pending.
+     - The model adds a seeded 1/f sequence at v_g (40 poles from 0.5 Hz,
+       two an octave) with S(1 Hz) from int1_noise.
+     - The model bench prints the noise parts at N = 256 (``signoff
+       sim``): at tt 6.49 uV wideband, 6.56 uV kT/C, 0.18 uV current and
+       7.10 uV flicker, 11.65 uV in all, and the model's own spread over
+       128 conversions at 0 V is 10.54 uV. sndr is 89.06, 89.29 and
+       88.36 dB at tt, ss_cold and ff_hot, so the stretch row holds with
+       the flicker term in.
 
 3. Crossed corners
 ==================
