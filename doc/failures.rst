@@ -766,7 +766,8 @@ worst at ff_70c_1v08.
    the extraction, so int1_offset draws capacitor mismatch there too.
 
 7. Model
-=
+========
+
 7.1 Figure file not bound in Icarus
    Icarus 13 stops with "Unable to bind variable" when one string
    parameter is set from another, so the harness could not hand its file
@@ -789,22 +790,71 @@ worst at ff_70c_1v08.
    about 2 mV. The excess of 1.9 uV a residue stays within the 180 uV of
    margin of the budget, and the comparator offset stands unmet in the
    pending list.
-=======
+
 8. Sequencer flow
 =================
 
 ``make flow`` runs the sequencer through the kit's stock OpenROAD flow and
-times the routed layout at the slow and fast corners with a 5% derate.
+times the routed layout at the slow and fast corners with a 5% derate. Its
+typical power comes from a gate-level simulation of the routed netlist, with
+the flow's typical delays, in the loop of the real-number model.
 
 8.1 Sequencer power above its budget, still open
-   The flow gives 152.0 uW at typical, with cmp at 0.5 transitions a period
-   and mode and rst_n held, against the 20 uW that the architecture allows
-   the logic. The Smart-DEM weights and ranks are recomputed every cycle by
-   about 3,400 gates (eight adders, a minimum search, eight subtractors and
-   56 nine-bit compares), and OpenSTA propagates the input activity through
-   these XOR-rich adders as if every input were independent, which
-   overstates their toggling. A zero-delay simulation of the routed netlist
-   over three N = 64 conversions at 0.1 V, read back into OpenSTA, gave
-   29.4 uW, which leaves out glitches. The power goal of the specification
-   (transistor power plus logic power, at most 300 uW) holds with the larger
-   figure, 116.1 uW plus 152.0 uW.
+   The architecture allows the logic 20 uW. The flow first reported 152.0 uW
+   at typical, with 0.5 transitions a period at cmp propagated through the
+   Smart-DEM adders as if every input were independent. The flow bench now
+   reads the activity of a simulation of the routed netlist, annotated with
+   the flow's typical SDF, over 18 conversions of the model (a sine of 0.4 V
+   peak and four DC levels at N = 64, a sine and two DC levels at N = 256).
+   On the first sequencer this gives 77.2 uW, against 29.0 uW from the same
+   simulation without delays. Most of the difference is glitches on the path
+   from sel through the weight adders, the minimum search, the subtractors
+   and the 56 compares to the next ranks, where each stage settles only after
+   the one before it. The clock tree, which the tree builder had made of 37
+   sg13g2_buf_16, took another 7.9 uW.
+
+   Four changes keep the sequencer's function and lower its power. The
+   weights are kept modulo 1024 and never reduced by their minimum, which
+   their spread of at most 507 allows, so the sign of one 10-bit difference
+   orders each pair, and the minimum search and the eight subtractors are
+   gone. The weights are registered on the falling edge of clkd, so the 28
+   compares see one clean step a cycle. Each element's weight register is
+   clocked only while the element is selected or a conversion ends, and the
+   result register only once a conversion. The clock tree is built of
+   sg13g2_buf_2. The path from clkd to sel is still a compare of the
+   registered level against the registered ranks.
+
+   The figures of the flow bench are listed below. The first column comes
+   from the routed database of the first sequencer (commit 0b30588) put
+   through the bench's simulation and power steps. The others come from
+   ``signoff sim signoff/gincr.toml flow`` with the modulo weights on the
+   falling edge and the sg13g2_buf_2 tree, then with weight clocks gated
+   through enable latches, and last with the gates kept, which have no
+   latches.
+
+   ======================== ======== ======== ============= ========
+   Figure                   First    Modulo   Latched gates Kept
+   ======================== ======== ======== ============= ========
+   power_uw                 77.2     27.1     24.3          22.8
+   sequential (uW)          12.5     12.4     9.7           9.4
+   combinational (uW)       56.9     11.1     12.2          11.2
+   clock tree (uW)          7.9      3.6      2.4           2.2
+   power_propagated_uw      152.0    50.5     28.4          29.5
+   setup_slack_ns                    16.93    0 (borrowed)  16.83
+   hold_slack_ns                     0.119    0.130         0.104
+   clk_to_sel_ns                     3.07     2.83          3.17
+   violations                        0        0             0
+   ======================== ======== ======== ============= ========
+
+   Gating through latches left a setup slack of 0 ns, the time that the
+   enable latches borrow while clkd is high, so the enables now reach the
+   gates directly. A weight enable settles while clkd is high and holds while
+   it is low, and the result enable is taken on the falling edge, so neither
+   gate can pass a glitch. The sequencer is still 2.8 uW above its
+   budget. Its registers take about 54 nW each at 1 MHz on their clock pins
+   alone, and the ranks, the accumulators and the counter change on most
+   cycles, so the next steps are fewer register bits and less glitching in
+   the accumulators.
+
+   The power goal of the specification (transistor power plus logic power,
+   at most 300 uW) holds with 116.1 uW plus 22.8 uW.

@@ -37,3 +37,7 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 # Liberty allows a fanout of 8, which binds the tree's leaves and root too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+
+# Left to itself the tree builder picks sg13g2_buf_16, whose internal power
+# made a quarter of the sequencer's. At 1 MHz the small buffer's slew does.
+export CTS_BUF_LIST     = sg13g2_buf_2

@@ -91,6 +91,22 @@ def total_power_uw(text):
     return total * 1e6
 
 
+def activity_origins(text):
+    """Pin counts of report_activity_annotation, by origin of the activity."""
+    return {origin: int(count)
+            for origin, count in re.findall(r"^([a-z_]+)\s+(\d+)\s*$", text, re.M)}
+
+
+def simulated_power_uw(text):
+    """Total of report_power, in uW, once every pin has a simulated activity."""
+    origins = activity_origins(text)
+    if origins.get("vcd", 0) == 0:
+        raise ReportError("no pin activity from the simulation")
+    if origins.get("unannotated", 0) != 0:
+        raise ReportError(f"{origins['unannotated']} pins without an activity")
+    return total_power_uw(text)
+
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
@@ -109,7 +125,8 @@ def figures(reports, logs, sta):
     result["setup_slack_ns"] = min(result[f"setup_slack_{corner}_ns"] for corner in CORNERS)
     result["hold_slack_ns"] = min(result[f"hold_slack_{corner}_ns"] for corner in CORNERS)
 
-    result["power_uw"] = total_power_uw(read(sta / "typ.rpt"))
+    result["power_uw"] = simulated_power_uw(read(sta / "power.rpt"))
+    result["power_propagated_uw"] = total_power_uw(read(sta / "typ.rpt"))
     result["clk_to_sel_ns"] = sel_delay(timing["slow"])
     return result
 

@@ -2,17 +2,7 @@
 # sta.tcl  Timing and power of the routed sequencer at one corner
 # ------------------------------------------------------------------------------
 # One corner a session, so that no latency or derate mixes two corners.
-set results $::env(FLOW_RESULTS)
-set report  $::env(FLOW_REPORT)
-
-# ------------------------------------------------------------------------------
-# Design and parasitics
-# ------------------------------------------------------------------------------
-read_liberty $::env(FLOW_LIBERTY)
-read_db      $results/6_final.odb
-read_sdc     $::env(FLOW_SDC)
-set_propagated_clock [all_clocks]
-read_spef    $results/6_final.spef
+source [file join [file dirname [info script]] design.tcl]
 
 # ------------------------------------------------------------------------------
 # Slack and clock to sel
@@ -23,7 +13,12 @@ report_checks -to [get_ports {sel[*]}] -path_delay max -format end \
   -group_path_count 8 -digits 4 >> $report
 
 # ------------------------------------------------------------------------------
-# Power
+# Delays for the gate-level simulation
+# ------------------------------------------------------------------------------
+write_sdf -no_timestamp -no_version -include_typ -digits 4 $::env(FLOW_SDF)
+
+# ------------------------------------------------------------------------------
+# Propagated power
 # ------------------------------------------------------------------------------
 # cmp toggles on about every other cycle while mode and rst_n are held. OpenSTA
 # propagates this through the logic, which counts no glitches.

@@ -79,54 +79,70 @@ module gincr_seq (
   // ---------------------------------------------------------------------------
   // Smart-DEM weights
   // ---------------------------------------------------------------------------
-  logic [8:0] weight      [8];
-  logic [8:0] weight_sum  [8];
-  logic [8:0] weight_next [8];
-  logic [2:0] rank_next   [8];
+  // The weights are kept modulo 1024 and never reduced by their minimum. Their
+  // spread stays within 507, so the sign of a 10-bit difference orders any
+  // two of them, and only the order sets the ranks. The weights are taken on
+  // the falling edge of clkd, once sel has settled, so the ranking compares
+  // see one clean step a cycle instead of the adders' glitches.
+  // Each element's weight register gets a clock of its own below, and the
+  // d_cosim build takes that for several drivers of one array. Registers
+  // declared in the loop would get dotted names, which Icarus cannot find
+  // from the flow's SDF.
+  /* verilator lint_off MULTIDRIVEN */
+  logic [9:0] weight     [8];
+  /* verilator lint_on MULTIDRIVEN */
+  logic [9:0] weight_sum [8];
+  logic [9:0] difference;
+  logic [7:0] ahead      [8];
+  logic [2:0] rank_next  [8];
   logic [8:0] increment;
-  logic [8:0] minimum;
 
   // W(k) = N - k - 1, clamped at zero for the last two cycles
   assign increment = (cycle + 9'd1 < length) ? length - cycle - 9'd1 : 9'd0;
 
   always_comb begin
     for (int i = 0; i < 8; i++)
-      weight_sum[i] = weight[i] + (sel[i] ? increment : 9'd0);
+      weight_sum[i] = weight[i] + (sel[i] ? {1'b0, increment} : 10'd0);
 
-    minimum = weight_sum[0];
-    for (int i = 1; i < 8; i++)
-      if (weight_sum[i] < minimum) minimum = weight_sum[i];
+    // ahead[i][j], j < i: element j ranks ahead of element i, ties included
+    for (int i = 0; i < 8; i++) begin
+      ahead[i] = 8'd0;
+      for (int j = 0; j < i; j++) begin
+        difference  = weight[i] - weight[j];
+        ahead[i][j] = !difference[9];
+      end
+    end
 
-    for (int i = 0; i < 8; i++)
-      weight_next[i] = weight_sum[i] - minimum;
-
-    // ties rank the lower index first
     for (int i = 0; i < 8; i++) begin
       rank_next[i] = 3'd0;
-      for (int j = 0; j < 8; j++)
-        if ((weight_next[j] < weight_next[i]) ||
-            ((weight_next[j] == weight_next[i]) && (j < i)))
-          rank_next[i] = rank_next[i] + 3'd1;
+      for (int j = 0; j < i; j++)     rank_next[i] = rank_next[i] + {2'd0, ahead[i][j]};
+      for (int j = i + 1; j < 8; j++) rank_next[i] = rank_next[i] + {2'd0, !ahead[j][i]};
     end
   end
 
+  // A weight changes only while its element is selected or when a conversion
+  // ends, so each element's falling edge is gated. The enable settles while
+  // clkd is high and holds while it is low, so the OR gate needs no latch.
+  logic [7:0] weight_enable;
+  logic [7:0] weight_clock;
+
+  assign weight_enable = sel | {8{last}};
+  assign weight_clock  = {8{clkd}} | ~weight_enable;
+
+  for (genvar i = 0; i < 8; i++) begin : element
+    always_ff @(negedge weight_clock[i] or posedge reset)
+      if (reset)     weight[i] <= 10'd0;
+      else if (last) weight[i] <= 10'd0;
+      else           weight[i] <= weight_sum[i];
+  end
+
   always_ff @(posedge clkd or posedge reset)
-    if (reset) begin
-      for (int i = 0; i < 8; i++) begin
-        weight[i] <= 9'd0;
-        rank[i]   <= 3'(i);
-      end
-    end else if (last) begin
-      for (int i = 0; i < 8; i++) begin
-        weight[i] <= 9'd0;
-        rank[i]   <= 3'(i);
-      end
-    end else begin
-      for (int i = 0; i < 8; i++) begin
-        weight[i] <= weight_next[i];
-        rank[i]   <= rank_next[i];
-      end
-    end
+    if (reset)
+      for (int i = 0; i < 8; i++) rank[i] <= 3'(i);
+    else if (last)
+      for (int i = 0; i < 8; i++) rank[i] <= 3'(i);
+    else
+      for (int i = 0; i < 8; i++) rank[i] <= rank_next[i];
 
   // ---------------------------------------------------------------------------
   // Double accumulator
@@ -146,11 +162,9 @@ module gincr_seq (
 
   always_ff @(posedge clkd or posedge reset)
     if (reset) begin
-      sum1        <= '0;
-      sum2        <= '0;
-      result      <= '0;
-      result_n256 <= 1'b0;
-      done        <= 1'b0;
+      sum1 <= '0;
+      sum2 <= '0;
+      done <= 1'b0;
     end else begin
       if (last) begin
         sum1 <= '0;
@@ -159,11 +173,27 @@ module gincr_seq (
         sum1 <= sum1_next;
         sum2 <= sum2_next;
       end
-      if (load) begin
-        result      <= sum2_next;
-        result_n256 <= n256;
-      end
       done <= load;
+    end
+
+  // The result is clocked once a conversion. Its enable is taken on the falling
+  // edge, so it holds while clkd is high and the AND gate cannot glitch.
+  logic result_enable;
+  logic result_clock;
+
+  always_ff @(negedge clkd or posedge reset)
+    if (reset) result_enable <= 1'b0;
+    else       result_enable <= load;
+
+  assign result_clock = clkd & result_enable;
+
+  always_ff @(posedge result_clock or posedge reset)
+    if (reset) begin
+      result      <= '0;
+      result_n256 <= 1'b0;
+    end else begin
+      result      <= sum2_next;
+      result_n256 <= n256;
     end
 
 endmodule

@@ -29,6 +29,7 @@ def layout(tmp_path, slow="slow.rpt", fast="fast.rpt"):
     shutil.copy(CASES / slow, sta / "slow.rpt")
     shutil.copy(CASES / fast, sta / "fast.rpt")
     shutil.copy(CASES / "typ.rpt", sta)
+    shutil.copy(CASES / "power.rpt", sta)
     return reports, logs, sta
 
 
@@ -43,8 +44,9 @@ def test_known_answers(tmp_path):
     assert values["hold_slack_fast_ns"] == pytest.approx(0.0812)
     assert values["setup_slack_ns"] == pytest.approx(17.2345)
     assert values["hold_slack_ns"] == pytest.approx(0.0812)
-    # 27 + 13 + 0.2 uW
-    assert values["power_uw"] == pytest.approx(40.2)
+    # 13.5 + 4 + 0.5 uW from the simulated activity, 27 + 13 + 0.2 uW propagated
+    assert values["power_uw"] == pytest.approx(18.0)
+    assert values["power_propagated_uw"] == pytest.approx(40.2)
     assert values["clk_to_sel_ns"] == pytest.approx(2.7655)
 
 
@@ -71,6 +73,13 @@ def test_clean_drc_report():
 def test_missing_report(tmp_path):
     reports, logs, sta = layout(tmp_path)
     (sta / "typ.rpt").unlink()
+    with pytest.raises(figures.ReportError):
+        figures.figures(reports, logs, sta)
+
+
+def test_missing_power_report(tmp_path):
+    reports, logs, sta = layout(tmp_path)
+    (sta / "power.rpt").unlink()
     with pytest.raises(figures.ReportError):
         figures.figures(reports, logs, sta)
 
@@ -104,6 +113,24 @@ def test_garbled_power():
         figures.total_power_uw(text)
     with pytest.raises(figures.ReportError):
         figures.total_power_uw("Total power unknown\n")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("vcd         12000\n", ""),
+    ("vcd         12000", "vcd             0"),
+    ("unannotated     0", "unannotated    12"),
+    ("1.8000e-05 100.0%", "3.6000e-05 100.0%"),
+])
+def test_garbled_simulated_power(old, new):
+    text = (CASES / "power.rpt").read_text()
+    assert old in text
+    with pytest.raises(figures.ReportError):
+        figures.simulated_power_uw(text.replace(old, new))
+
+
+def test_propagated_power_is_not_simulated():
+    with pytest.raises(figures.ReportError):
+        figures.simulated_power_uw((CASES / "typ.rpt").read_text())
 
 
 def test_garbled_drc_report():
