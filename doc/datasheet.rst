@@ -73,7 +73,7 @@ p2, p2d  554.8 ns  1002.5 ns charge transfer and DAC references, held off while
 
 The sequencer ranks the DAC weights one cycle ahead, so the only path from
 clkd to sel is a compare of the registered code against registered ranks. The
-flow gives 2.90 ns for it at the slow corner with a 5% derate (``flow``
+flow gives 3.17 ns for it at the slow corner with a 5% derate (``flow``
 bench, ``signoff sim``), within the 20 ns between clkd and p2, and the
 transistor runs carry 5 ns on the sequencer's output bridge. The integrator
 reset (int_rst) is high from the clkd edge of cycle N to that of cycle 1,
@@ -98,14 +98,17 @@ Full scale                      +-7812         +-129540
 Input noise, estimate (ff_hot)  21.89 uV rms   12.53 uV rms
 Model noise at 0 V (tt)         not run        10.54 uV rms
 Transistor power (tt)           116.1 uW       not run
-Sequencer power (flow, typ)     152.0 uW       152.0 uW
+Sequencer power (flow, typ)     22.8 uW        22.8 uW
 =============================== ============== ==============
 
 The transistor power is that of convert64 at 1.2 V and 27 C in CI, without
 the reference and ladder currents. ngspice sees no current in the
-sequencer, whose power comes from the flow with cmp toggling at half the
-clock rate, propagated through the logic by OpenSTA. The total of 268.1 uW
-meets the limit of 300 uW. The sequencer's figure is far above the 20 uW
+sequencer, whose power comes from the flow. The flow bench simulates the
+routed netlist with the flow's typical delays inside the real-number model
+over 18 conversions in both modes and reads the activity back into OpenSTA
+(22.8 uW, glitches included). With cmp toggling at half the clock rate and
+the activity propagated by OpenSTA instead, it gives 29.5 uW. The total of
+138.9 uW meets the limit of 300 uW. The sequencer is 2.8 uW above the 20 uW
 that the architecture allows for the logic (design failure 8.1).
 
 5. Performance
@@ -149,8 +152,8 @@ logic                        0            0               none     model, RTL   
 logic_checked                >= 1000      1147            none     model, RTL   signoff sim
 logic_reset                  0            0               none     RTL          signoff sim
 flow_violations              0            0               none     flow         signoff sim
-setup_slack, 5% derate       >= 0 ns      17.10 ns        slow     flow         signoff sim
-hold_slack, 5% derate        >= 0 ns      0.123 ns        fast     flow         signoff sim
+setup_slack, 5% derate       >= 0 ns      16.83 ns        slow     flow         signoff sim
+hold_slack, 5% derate        >= 0 ns      0.104 ns        fast     flow         signoff sim
 noise256_stretch             <= 10 uV     12.53 uV,       ff_hot   extracted,   CI
                                           missed                   estimate
 sndr_stretch                 >= 88 dB     88.36 dB        ff_hot   model        signoff sim

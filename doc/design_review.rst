@@ -150,11 +150,12 @@ that printed it. Figures come from the schematic with estimated wire loads.
      - Minor
      - The flow reports the sequencer power, and the locked goal
        total_power_uw adds it.
-     - The flow bench prints the sequencer's power at typical, 152.0 uW
-       with cmp toggling at half the clock rate (``signoff sim``), and the
-       goal total_power_uw adds it to convert64's 116.1 uW (CI), 268.1 uW
-       against 300 uW. The logic alone is above the 20 uW that the plan
-       allows it (design failure 8.1). tests/test_convert.py checks the
+     - The flow bench prints the sequencer's power at typical from a
+       simulation of the routed netlist with the flow's delays, 22.8 uW
+       (``signoff sim``), and the goal total_power_uw adds it to
+       convert64's 116.1 uW (CI), 138.9 uW against 300 uW. The logic alone
+       is 2.8 uW above the 20 uW that the plan allows it (design failure
+       8.1). tests/test_convert.py checks the
        power arithmetic with a known current.
 
 2. Review of the first landing

@@ -46,10 +46,10 @@ The table below follows the datasheet (doc/datasheet.rst), which gives the timin
 | logic_checked, conversion codes checked | at least 1000 | 1147 | no corner | model and RTL in Icarus | signoff sim |
 | logic_reset, unknown output bits after reset | 0 | 0 | no corner | RTL in Icarus | signoff sim |
 | flow_violations | 0 | 0 | no corner | flow | signoff sim |
-| setup_slack, 5% derate | at least 0 ns | 17.10 ns | slow | flow | signoff sim |
-| hold_slack, 5% derate | at least 0 ns | 0.123 ns | fast | flow | signoff sim |
-| logic_power (stretch, no limit) | | 152.0 uW | typical | flow | signoff sim |
-| total_power_uw (goal) | at most 300 uW | 268.1 uW | tt and typical | extracted and flow | CI and signoff sim |
+| setup_slack, 5% derate | at least 0 ns | 16.83 ns | slow | flow | signoff sim |
+| hold_slack, 5% derate | at least 0 ns | 0.104 ns | fast | flow | signoff sim |
+| logic_power (stretch, no limit) | | 22.8 uW, from a simulation of the routed netlist | typical | flow | signoff sim |
+| total_power_uw (goal) | at most 300 uW | 138.9 uW | tt and typical | extracted and flow | CI and signoff sim |
 | noise256_stretch | at most 10 uV | 12.53 uV, missed | ff_hot | extracted, estimate | CI |
 | sndr_stretch | at least 88 dB | 88.36 dB | ff_hot | model | signoff sim |
 
