@@ -128,9 +128,7 @@ convert_typ, N = 256         <= 0.5 mV    no figure, the  tt       extracted    
                                           run stops
 convert, N = 64              <= 0.5 mV    0.0128 mV       tt,      extracted    CI
                                                           ss_cold
-convert, N = 64              <= 0.5 mV    no figure, the  ff_hot   extracted    CI
-                                          -0.3 V run
-                                          stops
+convert, N = 64              <= 0.5 mV    0.0128 mV       ff_hot   extracted    signoff sim
 power                        <= 300 uW    116.1 uW        tt       extracted    CI
 offset, 30 samples           <= 4 mV      0.759 mV        tt       extracted    CI
 noise256                     <= 15 uV     12.53 uV        ff_hot   extracted,   CI
@@ -146,7 +144,7 @@ loop2_cm                     >= 45 deg    117.8 deg       ff_hot   schematic    
 startup                      <= 10 us     3.85 us         ss_cold  schematic    CI
 sndr, N = 256                >= 80 dB     88.36 dB        ff_hot   model        signoff sim
 inl, N = 256                 <= 30 uV     2.10 uV         ss_cold  model        signoff sim
-agree, N = 64                <= 0.3 mV    0 mV            tt       model and    local run
+agree, N = 64                <= 0.3 mV    0.064 mV        ff_hot   model and    signoff sim
                                                                    transistors
 logic                        0            0               none     model, RTL   signoff sim
 logic_checked                >= 1000      1147            none     model, RTL   signoff sim
@@ -159,14 +157,16 @@ noise256_stretch             <= 10 uV     12.53 uV,       ff_hot   extracted,   
 sndr_stretch                 >= 88 dB     88.36 dB        ff_hot   model        signoff sim
 ============================ ============ =============== ======== ============ =============
 
-The transistor figures come from the CI run of the previous landing, whose
-circuits, benches and simulator settings this landing keeps. The agreement
-figure compares the model's codes at tt (-4687, 0 and +4687, from a run of
-``model/model.py dc`` on the tt netlist) with the transistor codes of that
-CI run. The transient runs of the whole converter stop with a timestep too
-small at one phase of the clock generator (design failure 4.7), so
-convert_typ has no figure, and convert and agree have none at ff_hot. These
-rows are listed in ``signoff/pending``.
+The transistor figures in CI come from the run of the previous landing,
+whose circuits and block benches this landing keeps. The converter decks
+now keep ngspice's trtol of 1, under which their runs no longer stop
+(design failure 4.8). convert64 at tt gives the same codes, 116.1 uW and a
+model difference of 0 mV (``signoff sim``), and at ff_hot it gives -4687,
+0 and +4687 against the model's -4687, 1 and +4688, 187.6 uW at 1.32 V and
+70 C, and a model difference of 0.064 mV (``signoff sim``). convert_typ has
+no figure, because one N = 256 conversion takes over two hours of a core
+at trtol 1, longer than its bound in CI. It is listed in
+``signoff/pending``.
 
 The model's figures take their parameters from block runs at the same
 corner: the first and second integrators' transients (gain, leakage,
@@ -238,11 +238,11 @@ The sequencer's die is that of the flow at 40% core utilisation, about
 8. Open items
 =============
 
-The whole converter's transient runs stop with a timestep too small at one
-phase of the clock generator, once in about 25 to 250 cycles depending on
-the corner. convert_typ, convert at ff_hot and agree at ff_hot have no
-figure until that is fixed. The converter costs 20.78 s of CPU a cycle at tt
-(``make speed``) against a budget of 8 s, the comparator's offset is 3.7 mV
-sigma against about 2 mV, and the sequencer's power is above its budget.
-Each is listed with its attempts in ``signoff/pending`` and in the design
-failures.
+convert_typ has no figure in CI, because the converter costs 30.88 s of CPU
+a cycle at tt (``make speed``) against a budget of 8 s, so one N = 256
+conversion takes over two hours of a core. At trtol 7 the runs were 1.5
+times faster but stopped with a timestep too small once in about 25 to 250
+cycles (design failures 4.7 and 4.8). The comparator's offset is 3.7 mV
+sigma against about 2 mV, and the sequencer's power is 2.8 uW above its
+budget. The first two are listed with their attempts in ``signoff/pending``,
+and all three in the design failures.

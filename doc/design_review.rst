@@ -116,13 +116,13 @@ that printed it. Figures come from the schematic with estimated wire loads.
      - Serious
      - convert256 and convert64 run their three inputs as three ngspice
        processes side by side.
-     - Not met for convert256. ``make speed`` at tt gives 20.78 s of CPU a
-       cycle with the first integrator extracted (design failures 5.4 and
-       5.5), so one convert256 process needs about 90 minutes of a core,
-       and its runs also stop near 200 us (design failure 4.7). The bench is
-       bounded at 60 minutes in CI, where row convert_typ stays unmet.
-       convert64 runs its three processes per corner beside it. The whole
-       CI run on 8 cores, on a clean clone of this landing, took 60 min 35 s.
+     - Not met for convert256. ``make speed`` at tt gives 30.88 s of CPU a
+       cycle with the first integrator extracted and trtol 1 (design
+       failures 4.8, 5.4 and 5.5), so one convert256 process needs over two
+       hours of a core. The bench is bounded at 60 minutes in CI, where row
+       convert_typ stays unmet. convert64 runs its three processes per
+       corner beside it. The wall time of the whole CI run is in the
+       README.
    * - R8
      - The residue bound of 2 x 60 uV was understated above 0.375 V.
      - Minor
@@ -194,6 +194,10 @@ the fix and the covering run.
        29.1% rejected, 4.20 iterations a point. Now, first integrator
        extracted: 569 MOS, 20.78 s a cycle, 679 accepted points, 27.8%
        rejected, 3.68 iterations a point, beside one other converter run.
+       With trtol 1, which the converter decks now keep so that the runs
+       do not stop (design failure 4.8): 30.88 s a cycle, 1290 accepted
+       points, 26.8% rejected, 3.13 iterations a point, beside five other
+       runs.
        The 7.06 s recorded earlier on the schematic was not reproduced
        (17.57 s on the same commit beside five to seven other runs, design
        failure 5.4). The bar of 8 s is missed and listed in
@@ -255,9 +259,8 @@ the fix and the covering run.
      - At 8 s a cycle one convert256 process is longer than the default
        30-minute bound.
      - Serious
-     - convert64 sets ``minutes = 75``. convert256 is bounded at 60
-       minutes, because at 21 s a cycle it cannot finish in CI and its runs
-       stop near 200 us (design failure 4.7).
+     - convert64 sets ``minutes = 90``. convert256 is bounded at 60
+       minutes, because at 31 s a cycle it cannot finish in CI.
      - The CI run on a clean clone of this landing took 60 min 35 s on 8 cores.
    * - L8
      - The device budget did not close.

@@ -479,6 +479,51 @@ was made. Figures name the bench that showed them.
    costs time points. The stop is still open, and convert_typ and convert
    stay unmet.
 
+4.8 The converter stop reproduced on four blocks, still open
+   A reduced deck of the clock generator, the summing network, the
+   quantizer and the bias, with v1 and v2 from sources that take a new
+   random level in every phase 2 and the -0.3 V input, stops the same way
+   at ff_hot: seven runs of 300 cycles with KLU stopped at 24.5, 143.5,
+   158.5, 163.5, 197.5, 278.5 and 284.5 us, each 519 to 531 ns into a
+   cycle. That window holds the n30 ramp that raises clkd and ends the
+   strobe (522 to 524 ns at ff_hot) and the n45 ramp that lets p1s fall
+   (532 ns). The runs of the whole converter at tt stop 536 to 538 ns into
+   a cycle, just before p1s falls there (540 ns). The deck saved every node
+   up to the stop at 143.5 us. The last steps grew from 0.4 to 2.3 ns
+   through a quiet stretch, every comparator had decided cleanly, and no
+   node moved outside the rails, so Newton failed on the step that reached
+   into the next cascade of edges. The following runs separate the causes:
+
+   - The clock generator alone, with lumped loads, ran 2000 cycles at
+     ff_hot with no stop, so the quantizer or the summing network is part
+     of it.
+   - p1s from an ideal source into the summing network, with the clock
+     generator's p1s loaded by 60 fF only, stopped at 163.5 us. The
+     summing bootstraps are not the cause, and 10 fF more on their gate
+     nodes stopped at 24.5 us.
+   - Every rppd replaced by a linear resistor and capacitors, as a
+     diagnostic only, stopped at 278.5 us, and in the clock generator only
+     at 284.5 us. The resistor model is not the cause.
+   - Sparse 1.3 in place of KLU stopped at 158.5 us, and the 0 V run of
+     convert256 at tt with Sparse at 169.54 us, 538 ns into a cycle (with
+     KLU it stopped at 196.54 us). The solver is not the cause.
+   - A restart from the saved node voltages 28 ns before the stop ran
+     through, so the stop depends on the path of the time steps.
+   - trtol 1 in place of 7 (ngspice's own value for a deck with XSPICE
+     devices) ran four decks with different random levels through all 300
+     cycles with no stop, where seven of seven decks at trtol 7 had
+     stopped.
+
+   trtol 7 had been set (as xtrtol) to save time points, and it lets the
+   step grow through a quiet stretch until one step reaches into a cascade
+   of edges. The converter decks now keep ngspice's trtol of 1. On 18 us of
+   the +0.3 V conversion at tt, run side by side, trtol 1 took 424 s with
+   20,916 accepted and 7,712 rejected points, and trtol 7 took 280 s with
+   10,998 and 4,201, so the converter costs 1.5 times as much. make speed
+   at tt then gives 30.88 s a cycle (1290 accepted points, 26.8% rejected,
+   3.13 iterations a point, beside five other runs). The block benches
+   keep the settings of the configuration, which never set trtol.
+
 5. Simulation time
 ==================
 
