@@ -19,6 +19,10 @@ cores=${FLOW_CORES:-3}
 rm -rf "$work"
 mkdir -p "$work/sta" "$work/power"
 
+# A parallel parent make (make -j2 in CI) hands its jobserver down, and the
+# stock flow's targets then race (no rule for 2_1_floorplan.sdc), so the
+# flow runs as a make of its own.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" \
      WORK_HOME="$work" NUM_CORES="$cores" finish > "$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log"
