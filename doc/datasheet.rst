@@ -227,13 +227,13 @@ gincr_sum         2,425 um2     17,200 um2
 gincr_quant       14,587 um2    103,500 um2
 gincr_clkgen      1,447 um2     10,300 um2
 gincr_bias        4,629 um2     32,800 um2
-sequencer         45,130 um2    136,000 um2 die
+sequencer         31,899 um2    101,200 um2 die
                   of cells      (flow, 40%)
-Total                           about 0.43 mm2
+Total                           about 0.40 mm2
 ================= ============= ================
 
-The sequencer's die is that of the flow at 40% core utilisation, about
-369 um square.
+The sequencer's die is that of the flow at 40% core utilisation, 318 um
+square (the flow bench in CI).
 
 8. Open items
 =============

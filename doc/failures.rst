@@ -903,3 +903,11 @@ the flow's typical delays, in the loop of the real-number model.
 
    The power goal of the specification (transistor power plus logic power,
    at most 300 uW) holds with 116.1 uW plus 22.8 uW.
+
+8.2 Flow stopped at its first step in CI
+   The flow bench passed when run alone, but in CI it stopped at once with
+   no rule to make 2_1_floorplan.sdc. CI runs the covering benches and the
+   sign-off with make -j2, and the stock flow's make inherited that job
+   server and ran targets whose order it relies on side by side. flow.sh
+   now clears MAKEFLAGS, MFLAGS and MAKELEVEL before it starts the flow. With
+   MAKEFLAGS set to -j2 the flow then ran on through global routing.
