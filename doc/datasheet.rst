@@ -128,7 +128,7 @@ convert_typ, N = 256         <= 0.5 mV    no figure, the  tt       extracted    
                                           run stops
 convert, N = 64              <= 0.5 mV    0.0128 mV       tt,      extracted    CI
                                                           ss_cold
-convert, N = 64              <= 0.5 mV    0.0128 mV       ff_hot   extracted    signoff sim
+convert, N = 64              <= 0.5 mV    0.0128 mV       ff_hot   extracted    CI
 power                        <= 300 uW    116.1 uW        tt       extracted    CI
 offset, 30 samples           <= 4 mV      0.759 mV        tt       extracted    CI
 noise256                     <= 15 uV     12.53 uV        ff_hot   extracted,   CI
@@ -144,8 +144,8 @@ loop2_cm                     >= 45 deg    117.8 deg       ff_hot   schematic    
 startup                      <= 10 us     3.85 us         ss_cold  schematic    CI
 sndr, N = 256                >= 80 dB     88.36 dB        ff_hot   model        signoff sim
 inl, N = 256                 <= 30 uV     2.10 uV         ss_cold  model        signoff sim
-agree, N = 64                <= 0.3 mV    0.064 mV        ff_hot   model and    signoff sim
-                                                                   transistors
+agree, N = 64                <= 0.3 mV    0.064 mV        ss_cold, model and    CI
+                                                          ff_hot   transistors
 logic                        0            0               none     model, RTL   signoff sim
 logic_checked                >= 1000      1147            none     model, RTL   signoff sim
 logic_reset                  0            0               none     RTL          signoff sim
@@ -160,10 +160,10 @@ sndr_stretch                 >= 88 dB     88.36 dB        ff_hot   model        
 The transistor figures in CI come from the run of the previous landing,
 whose circuits and block benches this landing keeps. The converter decks
 now keep ngspice's trtol of 1, under which their runs no longer stop
-(design failure 4.8). convert64 at tt gives the same codes, 116.1 uW and a
-model difference of 0 mV (``signoff sim``), and at ff_hot it gives -4687,
-0 and +4687 against the model's -4687, 1 and +4688, 187.6 uW at 1.32 V and
-70 C, and a model difference of 0.064 mV (``signoff sim``). convert_typ has
+(design failure 4.8). In the CI run of this landing (commit 3beffce)
+convert64 gives -4687, 0 and +4687 at every corner and 116.1 uW at tt, as
+before, and the model's codes differ by at most one LSB (0 mV at tt,
+0.064 mV at ss_cold and ff_hot). convert_typ has
 no figure, because one N = 256 conversion takes over two hours of a core
 at trtol 1, longer than its bound in CI. It is listed in
 ``signoff/pending``.

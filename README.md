@@ -27,7 +27,7 @@ The table below follows the datasheet (doc/datasheet.rst), which gives the timin
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
 | convert_typ, N = 256 error at +-0.3 V | at most 0.5 mV | no figure, one conversion takes over two hours of a core (design failure 4.8) | tt | extracted | CI |
-| convert, N = 64 error at +-0.3 V | at most 0.5 mV | 0.0128 mV at tt and ss_cold (CI), 0.0128 mV at ff_hot (signoff sim, trtol 1) | all | extracted | CI, signoff sim |
+| convert, N = 64 error at +-0.3 V | at most 0.5 mV | 0.0128 mV at every corner | all | extracted | CI |
 | power at 1.2 V, 27 C | at most 300 uW | 116.1 uW | tt | extracted | CI |
 | offset, 30 mismatch samples | at most 4 mV | 0.759 mV (worst sample), transistor and capacitor mismatch | tt | extracted | CI |
 | noise256 | at most 15 uV | 12.53 uV | ff_hot (worst) | extracted, estimate | CI |
@@ -41,7 +41,7 @@ The table below follows the datasheet (doc/datasheet.rst), which gives the timin
 | startup, bias after a supply ramp | at most 10 us | 3.85 us | ss_cold (worst) | schematic | CI |
 | sndr, N = 256, 0.2% element mismatch, noise on | at least 80 dB | 88.36 dB | ff_hot (worst) | model | signoff sim |
 | inl, N = 256, 0.2% element mismatch, Smart-DEM | at most 30 uV | 2.10 uV | ss_cold (worst) | model | signoff sim |
-| agree, model against transistors at N = 64 | at most 0.3 mV | 0 mV at tt, 0.064 mV at ff_hot | tt, ff_hot | model and extracted | signoff sim |
+| agree, model against transistors at N = 64 | at most 0.3 mV | 0.064 mV (0 mV at tt) | ss_cold, ff_hot | model and extracted | CI |
 | logic, mismatches against the ideal Smart-DEM and double accumulator | 0 | 0 | no corner | model and RTL in Icarus | signoff sim |
 | logic_checked, conversion codes checked | at least 1000 | 1147 | no corner | model and RTL in Icarus | signoff sim |
 | logic_reset, unknown output bits after reset | 0 | 0 | no corner | RTL in Icarus | signoff sim |
@@ -53,7 +53,7 @@ The table below follows the datasheet (doc/datasheet.rst), which gives the timin
 | noise256_stretch | at most 10 uV | 12.53 uV, missed | ff_hot | extracted, estimate | CI |
 | sndr_stretch | at least 88 dB | 88.36 dB | ff_hot | model | signoff sim |
 
-"CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone of the previous landing, whose circuits, benches and simulator settings this landing keeps (60 min 35 s on 8 cores). "signoff sim" is `signoff sim signoff/gincr.toml BENCH` alone at each corner on this landing's commit. The converter decks now keep ngspice's trtol of 1, under which convert64 converts at ff_hot too (design failure 4.8), and convert64 prints the model difference at every corner. The drawn first integrator is also signed off on its own by `signoff run signoff/gincr_int1.toml` (kind analog), which gave SIGNOFF PASS in the same CI run: no DRC error, an LVS match, settling of at most 256.9 ns on Magic's extraction, 112,877 um2, and the planted layout fault caught. Block figures outside the locked rows, such as the quantizer thresholds and the comparator's decision time, are printed by `make covering`. The crossed corners of `make crossed` are recorded in the design review.
+"CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone of the previous landing, whose circuits, benches and simulator settings this landing keeps (60 min 35 s on 8 cores). "signoff sim" is `signoff sim signoff/gincr.toml BENCH` alone at each corner on this landing's commit. The converter decks now keep ngspice's trtol of 1, under which convert64 converted at every corner in the CI run of this landing (started on commit 3beffce, 8 cores), with the same codes and power as before and the model difference at every corner (design failure 4.8). The other transistor figures are those of the previous landing's CI run, whose circuits and block benches this landing keeps. The drawn first integrator is also signed off on its own by `signoff run signoff/gincr_int1.toml` (kind analog), which gave SIGNOFF PASS in the same CI run: no DRC error, an LVS match, settling of at most 256.9 ns on Magic's extraction, 112,877 um2, and the planted layout fault caught. Block figures outside the locked rows, such as the quantizer thresholds and the comparator's decision time, are printed by `make covering`. The crossed corners of `make crossed` are recorded in the design review.
 
 The layout of the first integrator, drawn by `make layout` and pictured by `make layout-png`, is shown below.
 
