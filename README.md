@@ -53,7 +53,7 @@ The table below follows the datasheet (doc/datasheet.rst), which gives the timin
 | noise256_stretch | at most 10 uV | 12.53 uV, missed | ff_hot | extracted, estimate | CI |
 | sndr_stretch | at least 88 dB | 88.36 dB | ff_hot | model | signoff sim |
 
-"CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone of the previous landing, whose circuits, benches and simulator settings this landing keeps (60 min 35 s on 8 cores). "signoff sim" is `signoff sim signoff/gincr.toml BENCH` alone at each corner on this landing's commit. The converter decks now keep ngspice's trtol of 1, under which convert64 converted at every corner in the CI run of this landing (started on commit 3beffce, 8 cores), with the same codes and power as before and the model difference at every corner (design failure 4.8). The other transistor figures are those of the previous landing's CI run, whose circuits and block benches this landing keeps. The drawn first integrator is also signed off on its own by `signoff run signoff/gincr_int1.toml` (kind analog), which gave SIGNOFF PASS in the same CI run: no DRC error, an LVS match, settling of at most 256.9 ns on Magic's extraction, 112,877 um2, and the planted layout fault caught. Block figures outside the locked rows, such as the quantizer thresholds and the comparator's decision time, are printed by `make covering`. The crossed corners of `make crossed` are recorded in the design review.
+"CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone of the previous landing, whose circuits, benches and simulator settings this landing keeps (60 min 35 s on 8 cores). "signoff sim" is `signoff sim signoff/gincr.toml BENCH` alone at each corner on this landing's commit. The converter decks now keep ngspice's trtol of 1, under which convert64 converted at every corner in the CI run of this landing (commit 3beffce, 70 min 19 s on 8 cores, SIGNOFF OPEN with 21 of 22 rows met, the goal met at 138.92 uW and all three faults caught), with the same codes and power as before and the model difference at every corner (design failure 4.8). The other transistor figures are those of the previous landing's CI run, whose circuits and block benches this landing keeps. The drawn first integrator is also signed off on its own by `signoff run signoff/gincr_int1.toml` (kind analog), which gave SIGNOFF PASS in the same CI run: no DRC error, an LVS match, settling of at most 256.9 ns on Magic's extraction, 112,877 um2, and the planted layout fault caught. Block figures outside the locked rows, such as the quantizer thresholds and the comparator's decision time, are printed by `make covering`. The crossed corners of `make crossed` are recorded in the design review.
 
 The layout of the first integrator, drawn by `make layout` and pictured by `make layout-png`, is shown below.
 
