@@ -126,15 +126,17 @@ crossed: seq layout netlist build/crossed/gincr.toml
 	  $(SIGNOFF) sim build/crossed/gincr.toml $$bench --corner $(CROSSED_CORNERS) >> build/crossed.log 2>&1 || status=1; \
 	done; cat build/crossed.log; exit $$status
 
-# A run on a loaded machine can outlast the bound that CI sets for
-# convert256, so this one runs from a copy of the configuration with a 4-hour
-# bound.
+# Three conversions at tt, N = 64 unless asked for N = 256 (make convert N=256).
+# A run on a loaded machine can outlast the bounds that CI sets, so these run
+# from a copy of the configuration with 4-hour bounds.
+N ?= 64
+
 build/long/gincr.toml: signoff/gincr.toml
 	mkdir -p build/long
-	sed 's/^minutes    = 60$$/minutes    = 240/' $< > $@
+	sed 's/^minutes\( *\)= .*$$/minutes\1= 240/' $< > $@
 
 convert: seq layout netlist build/long/gincr.toml
-	$(SIGNOFF) sim build/long/gincr.toml convert256 --corner tt
+	$(SIGNOFF) sim build/long/gincr.toml convert$(N) --corner tt
 
 clean:
 	rm -rf build

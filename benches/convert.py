@@ -27,6 +27,10 @@ RAMP_US = 1.0         # supply ramp from zero, which the bias must start from
 TAIL_US = 2.0         # time simulated after the first conversion ends
 PERIOD_US = 1.0
 
+# Simulator settings of the converter decks, over the configuration's
+DECK_OPTIONS = "klu"
+MAX_STEP_NS = 20
+
 PARENTS = ["spice/gincr_quant.sp", "spice/gincr.sp"]
 PROBES = {
     "vcmi": "xdut.vcmi",
@@ -111,6 +115,11 @@ def parent_text(root):
     return text
 
 
+def tran_line(stop):
+    """Transient of a converter deck to stop (us), with the decks' step limit."""
+    return f"tran {MAX_STEP_NS}n {stop}u 0 {MAX_STEP_NS}n uic"
+
+
 def stop_us(n):
     return RESET_US + (n + 3) * PERIOD_US + TAIL_US
 
@@ -130,7 +139,7 @@ def circuit(n, x, header, netlist, root):
         "* KLU is faster than Sparse 1.3 on this netlist. trtol stays at 1, which ngspice",
         "* takes for a deck with XSPICE devices: with 7, Newton failed on steps that",
         "* reached into the clock generator's cascades, and the runs stopped.",
-        ".options klu",
+        f".options {DECK_OPTIONS}",
         parent_text(root),
         "",
         "* supply ramp, references through 20 ohm with decoupling",
@@ -189,7 +198,7 @@ def deck(n, x, header, netlist, root, vdd):
         "save v(done) v(result_n256) " + " ".join(f"v({bit})" for bit in bits.split())
         + " i(vdd) v(vrefp) v(vrefn) v(xdut.int_rst) "
         + " ".join(f"v({node})" for node in nodes.values()),
-        f"tran 20n {stop}u 0 20n uic",
+        tran_line(stop),
         f"meas tran t_done when v(done)={vdd / 2} rise=1",
         f"meas tran t_start when v(xdut.int_rst)={vdd / 2} fall=1",
         "let t_end = t_done + 0.4u",

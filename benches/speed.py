@@ -7,7 +7,9 @@
 Two runs of the +0.3 V conversion deck at the bench's corner, one to the end of
 the integrator reset and one ten clock cycles further, go side by side. The
 difference of their ngspice rusage counters is the cost of ten cycles of
-normal conversion, free of the supply ramp and the reset.
+normal conversion, free of the supply ramp and the reset. The longer run also
+writes its accepted time points, whose dense windows within the clock period
+are the bursts.
 """
 
 import os
@@ -23,6 +25,11 @@ import convert
 START_US = 7.0        # first cycle after the integrator reset ends
 CYCLES = 10
 INPUT = 0.3
+PERIOD_NS = 1000.0
+BURST_STEP_NS = 0.05  # a point this close to the one before belongs to a burst
+BURST_GAP_NS = 1.0    # burst points closer than this within the period join one window
+BURST_MIN = 5         # points a cycle that make a window a burst
+POINTS_FILE = "points.txt"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 PASSIVE_MODELS = ("rppd", "rsil", "rhigh", "cap_cmim")
 
@@ -164,15 +171,69 @@ def per_cycle(short, long, cycles):
     }
 
 
+def mos_evaluations(mos, short, long, cycles):
+    """MOS evaluations a cycle: the device count times the Newton iterations."""
+    return mos * (long["iterations"] - short["iterations"]) / cycles
+
+
+# ------------------------------------------------------------------------------
+# Bursts of time points
+# ------------------------------------------------------------------------------
+def read_points(text):
+    """Accepted time points (ns) from a wrdata file of one vector."""
+    times = []
+    for number, line in enumerate(text.split("\n"), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) < 2:
+            raise SpeedError(f"points line {number} has {len(words)} column")
+        try:
+            times.append(float(words[0]) * 1e9)
+        except ValueError:
+            raise SpeedError(f"points line {number} reads {words[0]!r}") from None
+    if len(times) < 2:
+        raise SpeedError("the points file holds fewer than two time points")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise SpeedError("the time points do not increase")
+    return times
+
+
+def bursts(times, start_ns, cycles, period_ns=PERIOD_NS):
+    """Windows of the clock period that hold bursts of short steps.
+
+    Returns (first ns in the period, last ns in the period, points a cycle)
+    for each window, earliest first.
+    """
+    end_ns = start_ns + cycles * period_ns
+    if times[0] > start_ns or times[-1] < end_ns:
+        raise SpeedError(f"the time points do not cover {start_ns:g} to {end_ns:g} ns")
+    phases = sorted((later - start_ns) % period_ns
+                    for earlier, later in zip(times, times[1:])
+                    if start_ns <= later < end_ns and later - earlier < BURST_STEP_NS)
+    windows = []
+    for phase in phases:
+        if windows and phase - windows[-1][-1] <= BURST_GAP_NS:
+            windows[-1].append(phase)
+        else:
+            windows.append([phase])
+    return [(window[0], window[-1], len(window) / cycles)
+            for window in windows if len(window) / cycles >= BURST_MIN]
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def speed_deck(stop_us, header, netlist, root):
+def speed_deck(stop_us, header, netlist, root, points=False):
     lines = convert.circuit(256, INPUT, header, netlist, root) + [
         ".control",
         "save v(done)",
-        f"tran 20n {stop_us}u 0 20n uic",
+        convert.tran_line(stop_us),
         "rusage all",
+    ]
+    if points:
+        lines.append(f"wrdata {POINTS_FILE} v(done)")
+    lines += [
         "echo \"gincr_speed_done\"",
         ".endc",
         ".end",
@@ -194,10 +255,16 @@ def main(argv):
     try:
         text = Path(netlist).read_text() + convert.parent_text(root)
         total, blocks = block_counts(subcircuits(text))
-        decks = {key: speed_deck(stop, header, netlist, root)
-                 for key, stop in (("short", START_US), ("long", START_US + CYCLES))}
+        decks = {"short": speed_deck(START_US, header, netlist, root),
+                 "long": speed_deck(START_US + CYCLES, header, netlist, root, points=True)}
         counters = {key: read_rusage(text) for key, text in convert.run_decks(folder, decks).items()}
         result = per_cycle(counters["short"], counters["long"], CYCLES)
+        result["mos_evaluations_per_cycle"] = mos_evaluations(
+            total, counters["short"], counters["long"], CYCLES)
+        path = Path(folder, "long", POINTS_FILE)
+        if not path.exists():
+            raise SpeedError(f"the long run wrote no {POINTS_FILE}")
+        windows = bursts(read_points(path.read_text()), 1e3 * START_US, CYCLES)
     except (SpeedError, convert.ConversionError) as error:
         print(f"speed.py: {error}", file=sys.stderr)
         return 1
@@ -207,6 +274,12 @@ def main(argv):
         print(f"mos_{name} = {count}")
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
+    print(f"bursts = {len(windows)}")
+    print(f"burst_points_per_cycle = {sum(points for _, _, points in windows):.4g}")
+    for index, (first, last, points) in enumerate(windows, 1):
+        print(f"burst{index}_ns = {first:.1f}")
+        print(f"burst{index}_width_ns = {last - first:.2f}")
+        print(f"burst{index}_points = {points:.4g}")
     return 0
 
 

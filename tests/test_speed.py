@@ -158,3 +158,67 @@ def test_garbled_counter_fails():
 def test_stopped_run_fails():
     with pytest.raises(speed.SpeedError, match="ngspice error"):
         speed.read_rusage("doAnalyses: TRAN:  Timestep too small\n" + SHORT)
+
+
+# ------------------------------------------------------------------------------
+# MOS evaluations and bursts
+# ------------------------------------------------------------------------------
+def test_mos_evaluations_a_cycle():
+    # 7000 iterations over 10 cycles on 500 MOS
+    short, long = speed.read_rusage(SHORT), speed.read_rusage(LONG)
+    assert speed.mos_evaluations(500, short, long, 10) == pytest.approx(350000)
+
+
+def quiet_cycles(start, cycles, edges):
+    """Time points of cycles with 10 ns steps and, at each (phase, count),
+    count points at 20 ps steps from that phase on."""
+    times = [start - 10.0]
+    for cycle in range(cycles):
+        base = start + 1000.0 * cycle
+        points = [base + step * 10.0 for step in range(100)]
+        for phase, count in edges:
+            points += [base + phase + 0.001 + 0.02 * k for k in range(count)]
+        times += sorted(set(points))
+    times.append(start + 1000.0 * cycles + 10.0)
+    return times
+
+
+def test_bursts_at_known_phases():
+    # 30 points at 10 ns and 12 points at 530 ns in each of three cycles. The
+    # first point of each burst follows a 10 ns grid point by 1 ps, itself
+    # a short step, and the grid point after a burst is not.
+    windows = speed.bursts(quiet_cycles(7000.0, 3, [(530.0, 12), (10.0, 30)]), 7000.0, 3)
+    assert len(windows) == 2
+    (first, last, points), (first2, last2, points2) = windows
+    assert first == pytest.approx(10.001, abs=1e-6)
+    assert last == pytest.approx(10.001 + 0.02 * 29, abs=1e-6)
+    assert points == pytest.approx(30)
+    assert first2 == pytest.approx(530.001, abs=1e-6)
+    assert last2 - first2 == pytest.approx(0.02 * 11, abs=1e-6)
+    assert points2 == pytest.approx(12)
+
+
+def test_sparse_short_steps_are_no_burst():
+    # 3 short steps a cycle stay below the 5 points that make a burst
+    assert speed.bursts(quiet_cycles(7000.0, 4, [(300.0, 3)]), 7000.0, 4) == []
+
+
+def test_points_that_miss_the_cycles_fail():
+    with pytest.raises(speed.SpeedError, match="do not cover"):
+        speed.bursts(quiet_cycles(7000.0, 2, []), 7000.0, 3)
+
+
+def test_points_file_is_read_in_ns():
+    times = speed.read_points(" 7.0e-06  0.0\n 7.5e-06 1.2\n")
+    assert times == pytest.approx([7000.0, 7500.0])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "fewer than two"),
+    ("7e-6 0\n7e-6x 0\n", "reads"),
+    ("7e-6 0\n8e-6\n", "column"),
+    ("8e-6 0\n7e-6 0\n", "do not increase"),
+])
+def test_garbled_points_fail(text, message):
+    with pytest.raises(speed.SpeedError, match=message):
+        speed.read_points(text)
