@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all seq test covering signoff speed crossed convert ci clean layout netlist layout-png model-plots flow
+.PHONY: all seq test covering signoff speed study crossed convert ci clean layout netlist layout-png model-plots flow
 
 all: seq
 
@@ -112,6 +112,19 @@ build/bench/gincr.toml: signoff/gincr.toml
 
 speed: seq layout netlist build/bench/gincr.toml
 	$(SIGNOFF) sim build/bench/gincr.toml speed --corner tt
+
+# Convergence study of the converter decks' settings: convert64 at tt with the
+# decks' settings and with the reference settings, side by side
+build/study/gincr.toml: signoff/gincr.toml
+	mkdir -p build/study
+	cp $< $@
+	printf '\n[[bench]]\nname       = "convert64_reference"\ncommand    = "python3 benches/convert.py 64 reference"\nas_printed = ["error_mv", "model_diff_mv"]\ncell       = [%s]\nminutes    = 240\n' \
+	  "$$(sed -n 's/^cell *= *\[\(.*\)\]$$/\1/p' $< | head -n 1)" >> $@
+
+study: seq layout netlist build/study/gincr.toml
+	@( $(SIGNOFF) sim build/study/gincr.toml convert64 --corner tt --out build/study/deck > build/study/deck.log 2>&1 & \
+	  $(SIGNOFF) sim build/study/gincr.toml convert64_reference --corner tt --out build/study/reference > build/study/reference.log 2>&1 & \
+	  wait ); cat build/study/deck.log build/study/reference.log
 
 # Each block's shortest benches at the crossed corners, results in build/crossed.log
 CROSSED         := bias_start clkgen comp quant int1_loop int1_settle int2_loop int2_settle

@@ -27,9 +27,12 @@ RAMP_US = 1.0         # supply ramp from zero, which the bias must start from
 TAIL_US = 2.0         # time simulated after the first conversion ends
 PERIOD_US = 1.0
 
-# Simulator settings of the converter decks, over the configuration's
-DECK_OPTIONS = "klu"
-MAX_STEP_NS = 20
+# Simulator settings of the converter decks over the configuration's: the
+# decks' own, and the reference that the convergence study compares them with
+SETTINGS = {
+    "deck":      {"options": "klu", "max_step_ns": 20},
+    "reference": {"options": "klu", "max_step_ns": 20},
+}
 
 PARENTS = ["spice/gincr_quant.sp", "spice/gincr.sp"]
 PROBES = {
@@ -115,9 +118,10 @@ def parent_text(root):
     return text
 
 
-def tran_line(stop):
-    """Transient of a converter deck to stop (us), with the decks' step limit."""
-    return f"tran {MAX_STEP_NS}n {stop}u 0 {MAX_STEP_NS}n uic"
+def tran_line(stop, settings="deck"):
+    """Transient of a converter deck to stop (us), with its step limit."""
+    step = SETTINGS[settings]["max_step_ns"]
+    return f"tran {step}n {stop}u 0 {step}n uic"
 
 
 def stop_us(n):
@@ -128,7 +132,7 @@ def bit_names():
     return [f"r{bit}" for bit in range(RESULT_BITS - 1, -1, -1)]
 
 
-def circuit(n, x, header, netlist, root):
+def circuit(n, x, header, netlist, root, settings="deck"):
     """Title, models, converter and bench sources for one conversion at input x."""
     mode = 1 if n == 256 else 0
     bits = " ".join(bit_names())
@@ -139,7 +143,7 @@ def circuit(n, x, header, netlist, root):
         "* KLU is faster than Sparse 1.3 on this netlist. trtol stays at 1, which ngspice",
         "* takes for a deck with XSPICE devices: with 7, Newton failed on steps that",
         "* reached into the clock generator's cascades, and the runs stopped.",
-        f".options {DECK_OPTIONS}",
+        f".options {SETTINGS[settings]['options']}",
         parent_text(root),
         "",
         "* supply ramp, references through 20 ohm with decoupling",
@@ -188,17 +192,17 @@ def probes(netlist_text):
     return nodes
 
 
-def deck(n, x, header, netlist, root, vdd):
+def deck(n, x, header, netlist, root, vdd, settings="deck"):
     """One conversion at input x, reading its figures with measures."""
     stop = stop_us(n)
     bits = " ".join(bit_names())
     nodes = probes(Path(netlist).read_text())
-    lines = circuit(n, x, header, netlist, root) + [
+    lines = circuit(n, x, header, netlist, root, settings) + [
         ".control",
         "save v(done) v(result_n256) " + " ".join(f"v({bit})" for bit in bits.split())
         + " i(vdd) v(vrefp) v(vrefn) v(xdut.int_rst) "
         + " ".join(f"v({node})" for node in nodes.values()),
-        tran_line(stop),
+        tran_line(stop, settings),
         f"meas tran t_done when v(done)={vdd / 2} rise=1",
         f"meas tran t_start when v(xdut.int_rst)={vdd / 2} fall=1",
         "let t_end = t_done + 0.4u",
@@ -340,10 +344,12 @@ def model_codes(n, root):
 # Main
 # ------------------------------------------------------------------------------
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("64", "256"):
-        print("usage: convert.py 64|256", file=sys.stderr)
+    if len(argv) not in (2, 3) or argv[1] not in ("64", "256") or argv[2:] not in (
+            [], *([name] for name in SETTINGS)):
+        print(f"usage: convert.py 64|256 [{'|'.join(SETTINGS)}]", file=sys.stderr)
         return 2
     n = int(argv[1])
+    settings = argv[2] if len(argv) == 3 else "deck"
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         folder, vdd = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
@@ -357,7 +363,8 @@ def main(argv):
 
     started = time.time()
     try:
-        decks = {key: deck(n, x, header, netlist, root, vdd) for key, x in INPUTS.items()}
+        decks = {key: deck(n, x, header, netlist, root, vdd, settings)
+                 for key, x in INPUTS.items()}
         runs = {key: read_log(text) for key, text in run_decks(folder, decks).items()}
         elapsed = time.time() - started
         result = figures(n, runs, vdd)
