@@ -64,6 +64,9 @@ meas tran p2_gated_max  max v(p2)  from=2500n to=3000n
 meas tran p2d_gated_max max v(p2d) from=2500n to=3000n
 meas tran p2s_gated_max max v(p2s) from=2500n to=3000n
 
+* clkd falls as p1d rises, which must hold the strobe low
+meas tran strobe_glitch max v(strobe) from=1950n to=2100n
+
 * supply power over cycle 1, loads included
 meas tran i_avg avg i(vdut) from=1000n to=2000n
 
@@ -104,7 +107,8 @@ let p2_rise_first              = (t_p2r lt t_p2sr)*t_p2r + (t_p2r ge t_p2sr)*t_p
 let strobe_after_p1_ns         = (t_str - p1_fall_last)*ns
 let clkd_after_strobe_ns       = (t_ckr - t_str)*ns
 let strobe_fall_after_clkd_ns  = (t_stf - t_ckr)*ns
-let p1s_after_strobe_fall_ns   = (t_p1sf - t_stf)*ns
+let p1s_fall_after_clkd_ns     = (t_p1sf - t_ckr)*ns
+let clkd_fall_after_p1d_ns     = (t_ckf - t_p1dr2)*ns
 let p2_after_p1s_ns            = (p2_rise_first - t_p1sf)*ns
 let strobe_high_ns             = (t_stf - t_str)*ns
 
@@ -131,12 +135,14 @@ echo "gap21_ns = $&gap21_ns"
 echo "strobe_after_p1_ns = $&strobe_after_p1_ns"
 echo "clkd_after_strobe_ns = $&clkd_after_strobe_ns"
 echo "strobe_fall_after_clkd_ns = $&strobe_fall_after_clkd_ns"
-echo "p1s_after_strobe_fall_ns = $&p1s_after_strobe_fall_ns"
+echo "p1s_fall_after_clkd_ns = $&p1s_fall_after_clkd_ns"
+echo "clkd_fall_after_p1d_ns = $&clkd_fall_after_p1d_ns"
 echo "p2_after_p1s_ns = $&p2_after_p1s_ns"
 echo "strobe_high_ns = $&strobe_high_ns"
 echo "p2_gated_max_v = $&p2_gated_max"
 echo "p2d_gated_max_v = $&p2d_gated_max"
 echo "p2s_gated_max_v = $&p2s_gated_max"
+echo "strobe_glitch_max_v = $&strobe_glitch"
 echo "power_uw = $&power_uw"
 .endc
 .end

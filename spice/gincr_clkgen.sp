@@ -10,13 +10,6 @@ xmp  y  a  vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xmn  y  a  vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends gincr_clkgen_inv
 
-.subckt gincr_clkgen_nand2 a b y vdd vss wn=1u wp=1u
-xmpa y  a  vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xmpb y  b  vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xmna y  a  n1  vss sg13_lv_nmos w={wn} l=0.13u
-xmnb n1 b  vss vss sg13_lv_nmos w={wn} l=0.13u
-.ends gincr_clkgen_nand2
-
 .subckt gincr_clkgen_nor2 a b y vdd vss wn=0.5u wp=2u
 xmpa n1 a  vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xmpb y  b  n1  vdd sg13_lv_pmos w={wp} l=0.13u
@@ -24,13 +17,21 @@ xmna y  a  vss vss sg13_lv_nmos w={wn} l=0.13u
 xmnb y  b  vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends gincr_clkgen_nor2
 
+.subckt gincr_clkgen_nor3 a b c y vdd vss wn=0.5u wp=3u
+xmpa n1 a  vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xmpb n2 b  n1  vdd sg13_lv_pmos w={wp} l=0.13u
+xmpc y  c  n2  vdd sg13_lv_pmos w={wp} l=0.13u
+xmna y  a  vss vss sg13_lv_nmos w={wn} l=0.13u
+xmnb y  b  vss vss sg13_lv_nmos w={wn} l=0.13u
+xmnc y  c  vss vss sg13_lv_nmos w={wn} l=0.13u
+.ends gincr_clkgen_nor3
+
 * ------------------------------------------------------------------------------
 * Phase generator
 * ------------------------------------------------------------------------------
-* Every delay is one R C node read by one inverter, so only that inverter
-* sees the slow ramp. Delays that only one edge needs are reset by a device
-* that switches with the clock edge it belongs to, so no phase edge stands
-* alone.
+* Every delay is one R C node read by one inverter, and each is reset by a
+* device that switches in another phase edge, so no edge stands alone. clk
+* ends p2 and p2s in one gate.
 .subckt gincr_clkgen clk int_rst p1 p1d p1s strobe clkd p2 p2d p2s vdd vss
 
 * clock input
@@ -42,43 +43,39 @@ xc3    n3     vss    cap_cmim w=8u l=8u
 xs3    n3     ck_n   vdd vdd sg13_lv_pmos w=1u l=0.13u
 xx3    n3     x3b    vdd vss gincr_clkgen_inv wn=0.5u wp=1u
 
-* p1 side rise, 7 ns after clk rises, reset with the p1d fall
-xr6    clk    n6     vss rppd w=0.5u l=135u
+* p1 side rise, 8 ns after clk rises, reset with the p1d fall
+xr6    clk    n6     vss rppd w=0.5u l=110u
 xc6    n6     vss    cap_cmim w=8u l=8u
 xs6    n6     x3b    vss vss sg13_lv_nmos w=1u l=0.13u
 xx6    n6     x6b    vdd vss gincr_clkgen_inv wn=1u wp=2u
 
-* clkd, both edges 26 ns after x3b
-xr30   x3b    n30    vss rppd w=0.5u l=275u
+* clkd rise, 26 ns after x6b rises, reset as p1d rises
+* The reset is gated by p1d rather than x6b, so clkd falls only once p1d is
+* high, and the strobe (NOR of p1d and clkd) cannot pulse as phase 1 starts.
+xr30   x6b    n30    vss rppd w=0.5u l=290u
 xc30   n30    vss    cap_cmim w=11.5u l=11.5u
+xs30   n30    p1d    vss vss sg13_lv_nmos w=2u l=0.13u
 xk30   n30    kd_n   vdd vss gincr_clkgen_inv wn=0.5u wp=1u
-xkd    kd_n   clkd   vdd vss gincr_clkgen_inv wn=1u wp=2u
 
-* p1s fall and p2 rise, timed from p1d falling, reset as the p1 side rises
-xr45   p1d    n45    vss rppd w=0.5u l=440u
-xc45   n45    vss    cap_cmim w=11.5u l=11.5u
-xs45   n45    x6b    vdd vdd sg13_lv_pmos w=1u l=0.13u
-xa45   n45    a45    vdd vss gincr_clkgen_inv wn=0.5u wp=1u
-
-xr60   p1d    n60    vss rppd w=0.5u l=595u
+* p2 rise, 52 ns after p1d falls, reset as clk rises
+xr60   p1d    n60    vss rppd w=0.5u l=640u
 xc60   n60    vss    cap_cmim w=11.5u l=11.5u
-xs60   n60    x6b    vdd vdd sg13_lv_pmos w=1u l=0.13u
+xs60   n60    ck_n   vdd vdd sg13_lv_pmos w=1u l=0.13u
 xa60   n60    a60    vdd vss gincr_clkgen_inv wn=0.5u wp=1u
+xa60n  a60    a60_n  vdd vss gincr_clkgen_inv wn=1u wp=2u
 
 * p1 side
 xp1    ck_n   x6b    p1     vdd vss gincr_clkgen_nor2 wn=1.5u wp=6u
 xp1d   x3b    x6b    p1d    vdd vss gincr_clkgen_nor2 wn=1u   wp=4u
-xp1sg  a45    x6b    p1sg   vdd vss gincr_clkgen_nand2 wn=0.5u wp=0.5u
-xp1sb  p1sg   p1s_n  vdd vss gincr_clkgen_inv wn=0.5u wp=1u
-xp1s   p1s_n  p1s    vdd vss gincr_clkgen_inv wn=1u wp=2u     ; both summing bootstraps and six switch gates
 
-* strobe, from p1d falling to clkd rising
+* clkd, with p1s and strobe from it
+xkd    kd_n   clkd   vdd vss gincr_clkgen_inv wn=1u wp=2u
+xp1s   clkd   p1s    vdd vss gincr_clkgen_inv wn=1u wp=2u     ; both summing bootstraps and six switch gates
 xst    p1d    clkd   strobe vdd vss gincr_clkgen_nor2 wn=0.5u wp=2u
 
 * p2 side, p2 and p2d gated off by int_rst
-xp2sn  ck_n   a60    p2s_n  vdd vss gincr_clkgen_nand2 wn=1.5u wp=2u
-xp2s   p2s_n  p2s    vdd vss gincr_clkgen_inv wn=0.5u wp=1u
-xp2    p2s_n  int_rst p2    vdd vss gincr_clkgen_nor2 wn=1.5u wp=6u
+xp2s   clk    a60_n  p2s    vdd vss gincr_clkgen_nor2 wn=0.5u wp=2u
+xp2    clk    a60_n  int_rst p2  vdd vss gincr_clkgen_nor3 wn=1.5u wp=9u
 
 xr2d   p2     n2d    vss rppd w=0.5u l=18u
 xc2d   n2d    vss    cap_cmim w=8u l=8u
@@ -89,7 +86,7 @@ xp2d   p2d_n  p2d    vdd vss gincr_clkgen_inv wn=1u wp=2u
 cw_ckn   ck_n   vss 2f
 cw_x3b   x3b    vss 2f
 cw_x6b   x6b    vss 3f
-cw_a45   a45    vss 1f
+cw_kdn   kd_n   vss 1f
 cw_a60   a60    vss 1f
-cw_p2sn  p2s_n  vss 2f
+cw_a60n  a60_n  vss 2f
 .ends gincr_clkgen
