@@ -151,10 +151,14 @@ module gincr_model #(
   // ---------------------------------------------------------------------------
   // Clock phases
   // ---------------------------------------------------------------------------
-  // clkd is clk 530 ns late. A transport delay keeps its 500 ns pulses.
+  // clkd rises 530 ns after clk and falls with the p1 side, 10 ns after the
+  // next rise of clk, as the clock generator places it (clkgen at tt).
   logic clkd = 1'b0;
 
-  always @(clk) clkd <= #530 clk;
+  always @(posedge clk) begin
+    clkd <= #10 1'b0;
+    clkd <= #530 1'b1;
+  end
 
   // ---------------------------------------------------------------------------
   // Sequencer
