@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all seq test covering signoff speed crossed convert ci clean layout netlist layout-png model-plots flow
+.PHONY: all seq test covering signoff speed stops crossed convert ci clean layout netlist layout-png model-plots flow
 
 all: seq
 
@@ -112,6 +112,19 @@ build/bench/gincr.toml: signoff/gincr.toml
 
 speed: seq layout netlist build/bench/gincr.toml
 	$(SIGNOFF) sim build/bench/gincr.toml speed --corner tt
+
+# Timestep stops of the clock generator, summing network, quantizer and bias
+# over 300 cycles and four seeds, under the converter decks' simulator
+# settings (STOPS_SETTINGS=converter) or looser ones (loose)
+STOPS_SETTINGS ?= loose
+STOPS_CELLS    := "gincr_sum", "gincr_comp", "gincr_ladder", "gincr_clkgen", "gincr_bias"
+
+stops: signoff/gincr.toml
+	mkdir -p build/stops
+	cp signoff/gincr.toml build/stops/gincr.toml
+	printf '\n[[bench]]\nname    = "stops"\ncommand = "python3 benches/stops.py %s"\ncell    = [%s]\nminutes = 360\n' \
+	  '$(STOPS_SETTINGS)' '$(STOPS_CELLS)' >> build/stops/gincr.toml
+	$(SIGNOFF) sim build/stops/gincr.toml stops --corner ff_hot
 
 # Each block's shortest benches at the crossed corners, results in build/crossed.log
 CROSSED         := bias_start clkgen comp quant int1_loop int1_settle int2_loop int2_settle

@@ -28,6 +28,12 @@ TAIL_US = 2.0         # time simulated after the first conversion ends
 PERIOD_US = 1.0
 
 PARENTS = ["spice/gincr_quant.sp", "spice/gincr.sp"]
+
+# KLU is faster than Sparse 1.3 on this netlist. trtol stays at 1, which ngspice
+# takes for a deck with XSPICE devices: with 7, Newton failed on steps that
+# reached into the clock generator's cascades, and the runs stopped.
+SOLVER_OPTIONS = ".options klu"
+STEP_NS = 20
 PROBES = {
     "vcmi": "xdut.vcmi",
     "ota1_vgp": "xdut.xint1.vgp",
@@ -115,6 +121,11 @@ def stop_us(n):
     return RESET_US + (n + 3) * PERIOD_US + TAIL_US
 
 
+def transient(stop, step_ns=STEP_NS):
+    """The transient line of the converter decks, to stop microseconds."""
+    return f"tran {step_ns}n {stop}u 0 {step_ns}n uic"
+
+
 def bit_names():
     return [f"r{bit}" for bit in range(RESULT_BITS - 1, -1, -1)]
 
@@ -127,10 +138,7 @@ def circuit(n, x, header, netlist, root):
         f"gincr conversion N={n} x={x}",
         f".include {header}",
         f".include {netlist}",
-        "* KLU is faster than Sparse 1.3 on this netlist. trtol stays at 1, which ngspice",
-        "* takes for a deck with XSPICE devices: with 7, Newton failed on steps that",
-        "* reached into the clock generator's cascades, and the runs stopped.",
-        ".options klu",
+        SOLVER_OPTIONS,
         parent_text(root),
         "",
         "* supply ramp, references through 20 ohm with decoupling",
@@ -189,7 +197,7 @@ def deck(n, x, header, netlist, root, vdd):
         "save v(done) v(result_n256) " + " ".join(f"v({bit})" for bit in bits.split())
         + " i(vdd) v(vrefp) v(vrefn) v(xdut.int_rst) "
         + " ".join(f"v({node})" for node in nodes.values()),
-        f"tran 20n {stop}u 0 20n uic",
+        transient(stop),
         f"meas tran t_done when v(done)={vdd / 2} rise=1",
         f"meas tran t_start when v(xdut.int_rst)={vdd / 2} fall=1",
         "let t_end = t_done + 0.4u",

@@ -171,7 +171,7 @@ def speed_deck(stop_us, header, netlist, root):
     lines = convert.circuit(256, INPUT, header, netlist, root) + [
         ".control",
         "save v(done)",
-        f"tran 20n {stop_us}u 0 20n uic",
+        convert.transient(stop_us),
         "rusage all",
         "echo \"gincr_speed_done\"",
         ".endc",
