@@ -55,26 +55,28 @@ at full scale.
 =========
 
 The clock generator derives every phase from clk. The table gives the edges
-at tt, measured by the clkgen bench of ``make covering`` in the CI run of the
-previous landing, whose clock generator is unchanged. The slow corner
-(ss_cold) moves the p1s fall to 551 ns and the clkd rise to 534 ns.
+at tt, measured by the clkgen bench on the schematic (``signoff sim``). The
+slow corner (ss_cold) moves the clkd rise to 537.2 ns and the p2 rise to
+574.6 ns. clkd falls as p1d rises at the start of the next cycle, and p1s is
+its complement, so the summing inputs stay connected until the sequencer has
+registered cmp.
 
 ======== ========= ========= =====================================================
 Phase    Rises     Falls     Use
 ======== ========= ========= =====================================================
-p1       9.5 ns    502.3 ns  bottom plates to vcmi, second integrator samples v1
-p1d      9.5 ns    504.9 ns  first integrator's left plates to the input
-p1s      8.5 ns    539.9 ns  summing inputs held until the decision is latched
-strobe   507.0 ns  529.2 ns  comparators evaluate, reset together as it falls
-clkd     527.2 ns  1022.6 ns sequencer clock, registers cmp and presents sel
-p2, p2d  554.8 ns  1002.5 ns charge transfer and DAC references, held off while
-                             int_rst is high
+p1       8.5 ns    502.3 ns  bottom plates to vcmi, second integrator samples v1
+p1d      8.5 ns    504.5 ns  first integrator's left plates to the input
+p1s      10.4 ns   530.6 ns  summing inputs held until the decision is latched
+strobe   506.6 ns  531.5 ns  comparators evaluate, reset together as it falls
+clkd     529.5 ns  1009.5 ns sequencer clock, registers cmp and presents sel
+p2       558.5 ns  1002.2 ns charge transfer, held off while int_rst is high
+p2d      561.5 ns  1004.8 ns DAC references, held off while int_rst is high
 ======== ========= ========= =====================================================
 
 The sequencer ranks the DAC weights one cycle ahead, so the only path from
 clkd to sel is a compare of the registered code against registered ranks. The
 flow gives 3.17 ns for it at the slow corner with a 5% derate (``flow``
-bench, ``signoff sim``), within the 20 ns between clkd and p2, and the
+bench, ``signoff sim``), within the 29 ns between clkd and p2 at tt, and the
 transistor runs carry 5 ns on the sequencer's output bridge. The integrator
 reset (int_rst) is high from the clkd edge of cycle N to that of cycle 1,
 with no transfer in that phase 2, so the first code is the quantized input.
@@ -215,7 +217,7 @@ The drawn first integrator measures 112,877 um2 (``signoff run
 signoff/gincr_int1.toml`` in CI). Its devices alone take 15,913 um2, so the
 drawn block is 7.1 times its device area, most of it the ring of dummy
 capacitors and the spacing of the common-centroid array. The undrawn analog
-blocks hold 25,908 um2 of devices (doc/area_estimate.py on the schematics).
+blocks hold 25,586 um2 of devices (doc/area_estimate.py on the schematics).
 The table gives the estimate for each block at the same ratio.
 
 ================= ============= ================
@@ -225,7 +227,7 @@ gincr_int1        15,913 um2    112,877 um2 drawn
 gincr_int2        2,820 um2     20,000 um2
 gincr_sum         2,425 um2     17,200 um2
 gincr_quant       14,587 um2    103,500 um2
-gincr_clkgen      1,447 um2     10,300 um2
+gincr_clkgen      1,125 um2     8,000 um2
 gincr_bias        4,629 um2     32,800 um2
 sequencer         31,899 um2    101,200 um2 die
                   of cells      (flow, 40%)

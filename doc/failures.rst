@@ -57,6 +57,30 @@ was made. Figures name the bench that showed them.
    ss_cold and ff_hot, a strobe high for 22.2, 26.8 and 18.4 ns, and a
    phase-2 to phase-1 gap of 2.8, 3.2 and 2.2 ns.
 
+1.9 p1s fell from a ramp through three gates
+   p1s fell from the n45 ramp through the p1sg NAND, p1s_n and the p1s
+   driver into both summing bootstraps and six switch gates, and the
+   converter runs stopped as p1sg fell (4.7 and 4.8). The accepted time
+   points of the converter came in nine bursts a cycle, those of the p1 and
+   p2 edges about twice as dense as the others. clkd now falls as p1d rises
+   (an NMOS gated by p1d resets the n30 ramp) and p1s is the complement of
+   clkd, so p1s falls in the burst of the clkd rise and the strobe fall,
+   with no ramp of its own. The reset is gated by p1d rather than x6b, so
+   the strobe (NOR of p1d and clkd) cannot pulse as phase 1 starts. clk
+   ends p2 and p2s in one gate (a three-input NOR with int_rst). The block
+   has 46 MOS instead of 52. clkgen gives gaps from phase 2 to phase 1 of
+   3.67, 4.83 and 2.85 ns at tt, ss_cold and ff_hot (3.22, 3.60 and 2.64
+   before) and 11.1, 8.6 and 15.2 uW (11.7, 8.9 and 16.9). p2 now reaches
+   1.6 to 1.7 mV (1.2 to 1.3 mV before) as int_rst rises, through the
+   wider int_rst PMOS of the three-input NOR, and stays below 10 uV after.
+
+1.10 Slow p2 edge from one inverter on its ramp
+   With the p2 ramp read by one inverter that drove the p2 and p2s NORs
+   directly, p2 rose in 5.7 ns and p2s in 4.1 ns from 10 to 90% (3.8 and
+   2.1 ns before, clkgen at tt), since the output of that inverter followed
+   the slow ramp. A second inverter now sharpens the edge, so the ramp falls
+   from p1d and is reset high as clk rises.
+
 2. First integrator
 ===================
 
