@@ -77,9 +77,10 @@ was made. Figures name the bench that showed them.
 1.10 Slow p2 edge from one inverter on its ramp
    With the p2 ramp read by one inverter that drove the p2 and p2s NORs
    directly, p2 rose in 5.7 ns and p2s in 4.1 ns from 10 to 90% (3.8 and
-   2.1 ns before, clkgen at tt), since the output of that inverter followed
-   the slow ramp. A second inverter now sharpens the edge, so the ramp falls
-   from p1d and is reset high as clk rises.
+   2.1 ns before, the clkgen deck with 10 to 90% measures added, at tt),
+   since the output of that inverter followed the slow ramp. A second
+   inverter now sharpens the edge, so the ramp falls from p1d and is reset
+   high as clk rises.
 
 2. First integrator
 ===================
