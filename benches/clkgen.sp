@@ -11,9 +11,9 @@ vdut vdd 0 {vdd}
 vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 rclk clk_s clk 100
 
-* int_rst rises in cycle 2, 5 ns after the earliest clkd edge of the fast
-* corners, as the sequencer raises it 5 ns after clkd. A later edge would
-* meet p2 already high at a fast corner.
+* int_rst rises in cycle 2 at 527.5 ns, soon after the earliest clkd edge of
+* the fast corners (524 ns at ff_hot), as the sequencer raises it 5 ns after
+* clkd. A later edge would meet p2 already high at a fast corner.
 vrst rst_s 0 pwl(0 0 2527n 0 2528n {vdd})
 rrst rst_s int_rst 100
 
