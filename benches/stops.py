@@ -261,7 +261,8 @@ def main(argv):
     for key, result in results.items():
         print(f"{key}_finished = {int(result['finished'])}")
         print(f"{key}_stop_us = {result['stop_us']:.4f}")
-        print(f"{key}_into_cycle_ns = {into_cycle_ns(result['stop_us']):.1f}")
+        if not result["finished"]:
+            print(f"{key}_into_cycle_ns = {into_cycle_ns(result['stop_us']):.1f}")
     first = earliest(results)
     if first is not None:
         print(f"stops.py: {settings} settings stopped, the earliest at {first:.4f} us",
