@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all seq test covering signoff speed study crossed convert ci clean layout netlist layout-png model-plots flow
+.PHONY: all seq test covering signoff speed study stops crossed convert ci clean layout netlist layout-png model-plots flow
 
 all: seq
 
@@ -125,6 +125,19 @@ study: seq layout netlist build/study/gincr.toml
 	@( $(SIGNOFF) sim build/study/gincr.toml convert64 --corner tt --out build/study/deck > build/study/deck.log 2>&1 & \
 	  $(SIGNOFF) sim build/study/gincr.toml convert64_reference --corner tt --out build/study/reference > build/study/reference.log 2>&1 & \
 	  wait ); cat build/study/deck.log build/study/reference.log
+
+# Timestep stops of the clock generator, summing network, quantizer and bias
+# over 300 cycles and four seeds at ff_hot, under the converter decks'
+# simulator settings (STOPS_SETTINGS=deck) or the reference ones
+STOPS_SETTINGS ?= deck
+STOPS_CELLS    := "gincr_sum", "gincr_comp", "gincr_ladder", "gincr_clkgen", "gincr_bias"
+
+stops: signoff/gincr.toml
+	mkdir -p build/stops
+	cp signoff/gincr.toml build/stops/gincr.toml
+	printf '\n[[bench]]\nname    = "stops"\ncommand = "python3 benches/stops.py %s"\ncell    = [%s]\nminutes = 360\n' \
+	  '$(STOPS_SETTINGS)' '$(STOPS_CELLS)' >> build/stops/gincr.toml
+	$(SIGNOFF) sim build/stops/gincr.toml stops --corner ff_hot
 
 # Each block's shortest benches at the crossed corners, results in build/crossed.log
 CROSSED         := bias_start clkgen comp quant int1_loop int1_settle int2_loop int2_settle

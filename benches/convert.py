@@ -28,10 +28,12 @@ TAIL_US = 2.0         # time simulated after the first conversion ends
 PERIOD_US = 1.0
 
 # Simulator settings of the converter decks over the configuration's: the
-# decks' own, and the reference that the convergence study compares them with
+# decks' own, and the reference that the convergence study compares them with.
+# ngspice lowers trtol to 1 by itself in a deck with XSPICE devices; it is
+# written out so that a deck without them (the stop deck) runs the same.
 SETTINGS = {
-    "deck":      {"options": "klu", "max_step_ns": 20},
-    "reference": {"options": "klu", "max_step_ns": 20},
+    "deck":      {"options": "klu trtol=1", "max_step_ns": 20},
+    "reference": {"options": "klu trtol=1", "max_step_ns": 20},
 }
 
 PARENTS = ["spice/gincr_quant.sp", "spice/gincr.sp"]
