@@ -82,6 +82,32 @@ was made. Figures name the bench that showed them.
    inverter now sharpens the edge, so the ramp falls from p1d and is reset
    high as clk rises.
 
+1.11 The stop deck still stops at the clkd rise, still open
+   ``make stops`` runs the deck of 4.8 (benches/stops.py) at ff_hot on four
+   seeds for 300 cycles. The table gives where each seed ended with the
+   clock generator of 1.9.
+
+   ====== ================================ ================================
+   Seed   Settings of the converter decks  reltol 1e-3 and a 5 ns step
+   ====== ================================ ================================
+   1      finished                         stopped at 103.524 us (524.0 ns)
+   2      finished                         finished
+   3      stopped at 229.522 us (522.0 ns) stopped at 88.522 us (522.1 ns)
+   4      finished                         stopped at 93.524 us (523.8 ns)
+   ====== ================================ ================================
+
+   The times in parentheses are those within the clock cycle. Every stop
+   came as the n30 ramp reached the threshold of its inverter, about 1 ns
+   before clkd rises at ff_hot (524.1 ns in clkgen), with no node named or
+   a quantizer reference named. The looser settings are therefore not
+   used. The clock generator of 1.8 in the same deck stopped as well. With
+   the looser settings seeds 1 and 3 stopped at 51.520 and 92.520 us (519.9
+   and 519.8 ns), just before its clkd rise (522.1 ns at ff_hot), and with
+   the converter settings seed 3 stopped at 281.531 us (531.0 ns), as its
+   p1s fell. The clkd edge and the loads behind it (p1s, the strobe and the
+   quantizer) remain a stop site, and the removed p1s chain was a second
+   one. Seeds 2 and 4 were not run on the older block.
+
 2. First integrator
 ===================
 
