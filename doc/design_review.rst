@@ -313,7 +313,7 @@ they are. The table gives the worst figure of the six with its corner.
      - phase-2 to phase-1 gap 2.81 ns, p2 held below 1.8 mV in reset,
        strobe high at least 20.2 ns, 16.5 uW, for the clock generator of
        design failure 1.9 (2.32 ns, 1.3 mV, 18.0 ns and 18.9 uW before)
-     - ff_70c_1v08, ff_0c_1v32, ff_hot_wcs
+     - ff_70c_1v08, ss_70c_1v08, ff_0c_1v32, ff_hot_wcs
      - p2 pulsed in the reset cycle at ff_70c_1v08 and ff_0c_1v32, because
        the bench raised int_rst after p2 rose there (fixed in the bench). The
        gap was 1.33 ns at ss_cold_bcs, where the R C delays are short and the
