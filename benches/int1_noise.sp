@@ -6,6 +6,7 @@ int1_noise: first integrator noise in its transfer configuration
 .include spice/gincr_boot.sp
 .include spice/gincr_ota1.sp
 .include spice/gincr_int1.sp
+.include spice/gincr_bias.sp
 
 * An estimate from .noise, since ngspice has no periodic noise analysis. The
 * whole integrator is held in p2 with every element on the references
@@ -33,11 +34,11 @@ crp     vrefp  0      1n
 vrn     vrns   0      0.35
 rrn     vrns   vrefn  50
 crn     vrefn  0      1n
-vcm     vcms   0      0.3
-rcm     vcms   vcmi   50
-ccm     vcmi   0      1n
-* 5 uA sink standing in for the bias block
-ibias   ibias  0      5u
+
+xbias   ib1    ib2    vcmi   vdd    0      gincr_bias
+* ib1 through a 0 V probe, ib2 into the bias diode of int2's amplifier
+vmb1    ibias  ib1    0
+xlb2    ib2    ib2    vdd    vdd    sg13_lv_pmos w=2u l=2u
 
 * ------------------------------------------------------------------------------
 * Input, zero differential, switches open in p2
@@ -109,6 +110,10 @@ let v1cm = (v(v1p) + v(v1n)) / 2
 let v1d = v(v1p) - v(v1n)
 let vgcm = (v(xdut.vgp) + v(xdut.vgn)) / 2
 echo "operating point: v1 $&v1cm V common, $&v1d V apart, v_g $&vgcm V, cmfb $&v(xdut.cmfb) V"
+let ib1_ua = i(vmb1) * 1e6
+let vcmi_v = v(vcmi)
+echo "ib1_ua = $&ib1_ua"
+echo "vcmi_v = $&vcmi_v"
 ac lin 1 1meg 1meg
 let cs = mag(i(vcs)) / (2 * pi * 1e6)
 echo "$&cs" > int1_noise_cs.txt

@@ -3,6 +3,7 @@ int2_loop  loop gain of the second integrator amplifier in each phase
 * int2_loop.sp  Loop-broken AC of OTA2 in its switch configurations
 * ==============================================================================
 .include spice/gincr_ota2.sp
+.include spice/gincr_bias.sp
 
 * ------------------------------------------------------------------------------
 * One configuration around OTA2
@@ -14,9 +15,14 @@ int2_loop  loop gain of the second integrator amplifier in each phase
 * capacitor. The 1 Gohm and 100 Gohm resistors and their sources only set the
 * operating point of nodes that charge defines in the real circuit. They hold
 * the input common mode at vcmi, the differential output near zero and the
-* output common mode at vcmi, with corners below 1 kHz.
-.subckt int2cfg injp injn injc gpi gni fbp fbn cmf cmc ck1 ck2 rst cka ckc s1 vcmi vdd
-iref   ib    0     2.5u
+* output common mode at vcmi, with corners below 1 kHz. Each copy has a bias
+* block of its own, so that no copy's injection reaches the other through
+* ibias or vcmi.
+.subckt int2cfg injp injn injc gpi gni fbp fbn cmf cmc ck1 ck2 rst cka ckc s1 vdd
+xbias  ib1   ib2   vcmi  vdd   0     gincr_bias
+* ib2 through a 0 V probe, ib1 into the bias diode of int1's amplifier
+vmb2   ib    ib2   0
+xlb1   ib1   ib1   vdd   vdd   sg13_lv_pmos w=2u l=1u
 xota   gni   gpi   v2p   v2n   cmf   cmc   cka   ckc   ib    vcmi  vdd   0 gincr_ota2
 
 * feedback capacitors and reset switches as in the integrator
@@ -77,9 +83,6 @@ rsrv   srv   cmf   1e11
 * Supplies and switch states
 * ------------------------------------------------------------------------------
 vdd    vdd   0     {vdd}
-vcm    vcmx  0     0.3
-rcm    vcmx  vcmi  1k
-ccm    vcmi  0     10p
 vck1   ck1   0     {vdd}
 vck2   ck2   0     0
 vrst   rst   0     0
@@ -98,8 +101,8 @@ vz     z     0     0
 * ------------------------------------------------------------------------------
 * Differential and common-mode copies
 * ------------------------------------------------------------------------------
-xd dp dn z  gp gn fp fn cf cc ck1 ck2 rst cka ckc s1 vcmi vdd int2cfg
-xc z  z  dc1 hp hn ep en df dd ck1 ck2 rst cka ckc s1 vcmi vdd int2cfg
+xd dp dn z  gp gn fp fn cf cc ck1 ck2 rst cka ckc s1 vdd int2cfg
+xc z  z  dc1 hp hn ep en df dd ck1 ck2 rst cka ckc s1 vdd int2cfg
 
 * Phase margin at the last 0 dB crossing, interpolated between the two
 * frequency points around it. In reset the amplifier inputs are held at vcmi
@@ -109,6 +112,10 @@ xc z  z  dc1 hp hn ep en df dd ck1 ck2 rst cka ckc s1 vcmi vdd int2cfg
 .control
 set num_threads=1
 op
+let ib2_ua = i(v.xd.vmb2) * 1e6
+let vcmi_v = v(xd.vcmi)
+echo "ib2_ua = $&ib2_ua"
+echo "vcmi_v = $&vcmi_v"
 let supply = v(vdd)
 set hi = "$&supply"
 

@@ -3,15 +3,17 @@ int2_settle  step response of the second integrator
 * int2_settle.sp  Second integrator settling and update gain
 * ==============================================================================
 .include spice/gincr_int2.sp
+.include spice/gincr_bias.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
+* The run starts from an operating point, where the bias block is running.
 vdd    vdd   0     {vdd}
-vcm    vcmx  0     0.3
-rcm    vcmx  vcmi  1k
-ccm    vcmi  0     10p
-iref   ib    0     2.5u
+xbias  ib1   ib2   vcmi  vdd   0     gincr_bias
+* ib2 through a 0 V probe, ib1 into the bias diode of int1's amplifier
+vmb2   ib    ib2   0
+xlb1   ib1   ib1   vdd   vdd   sg13_lv_pmos w=2u l=1u
 
 * ------------------------------------------------------------------------------
 * Phases, 1 ns edges through 100 ohm
@@ -58,8 +60,11 @@ xcln   ln    0     cap_cmim w=16.3u l=16.3u
 
 .control
 set num_threads=1
-save v(v2p) v(v2n) v(v1p) v(v1n) v(xdut.vgp) v(xdut.vgn)
+save v(v2p) v(v2n) v(v1p) v(v1n) v(xdut.vgp) v(xdut.vgn) i(vmb2)
 tran 0.2n 7000n 0 0.5n
+meas tran ib2_run avg i(vmb2) from=0 to=7000n
+let ib2_ua = ib2_run * 1e6
+echo "ib2_ua = $&ib2_ua"
 let v2d = v(v2p) - v(v2n)
 let v1d = v(v1p) - v(v1n)
 

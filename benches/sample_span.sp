@@ -6,11 +6,13 @@ sample_span: input sampling error of the first integrator across the span
 .include spice/gincr_boot.sp
 .include spice/gincr_ota1.sp
 .include spice/gincr_int1.sp
+.include spice/gincr_bias.sp
 
 * Each cycle starts from reset (int_rst released at 530 ns, as in the first
 * cycle of a conversion) and transfers once, so v1d after the transfer is
-* Cs/Cint times the sampled voltage less the DAC voltage. Cycles 1 and 2 take
-* d = -4 and +4 at zero input and give that scale. Cycles 3 to 11 take nine
+* Cs/Cint times the sampled voltage less the DAC voltage. The first five
+* cycles let the bias start and make no transfer. Cycles 6 and 7 take
+* d = -4 and +4 at zero input and give that scale. Cycles 8 to 16 take nine
 * inputs across the span, each with the DAC value nearest to it, so v1 stays
 * within 12.5 mV of zero and the amplifier's gain error drops out. The input
 * and the DAC share the unit capacitors, so the residue measures the input
@@ -29,25 +31,25 @@ crp     vrefp  0      1n
 vrn     vrns   0      0.35
 rrn     vrns   vrefn  50
 crn     vrefn  0      1n
-vcm     vcms   0      0.3
-rcm     vcms   vcmi   50
-ccm     vcmi   0      1n
-* 5 uA sink standing in for the bias block
-ibias   ibias  0      5u
+
+xbias   ib1    ib2    vcmi   vdd    0      gincr_bias
+* ib1 through a 0 V probe, ib2 into the bias diode of int2's amplifier
+vmb1    ibias  ib1    0
+xlb2    ib2    ib2    vdd    vdd    sg13_lv_pmos w=2u l=2u
 
 * ------------------------------------------------------------------------------
 * Input, changed 200 ns before each cycle
 * ------------------------------------------------------------------------------
-vinp    vinps  0      pwl(0 0.6 2800n 0.6 2801n 0.4 3800n 0.4
-+                         3801n 0.4125 4800n 0.4125 4801n 0.475 5800n 0.475
-+                         5801n 0.5375 6800n 0.5375 6801n 0.6 7800n 0.6
-+                         7801n 0.6625 8800n 0.6625 8801n 0.725 9800n 0.725
-+                         9801n 0.7875 10800n 0.7875 10801n 0.8)
-vinn    vinns  0      pwl(0 0.6 2800n 0.6 2801n 0.8 3800n 0.8
-+                         3801n 0.7875 4800n 0.7875 4801n 0.725 5800n 0.725
-+                         5801n 0.6625 6800n 0.6625 6801n 0.6 7800n 0.6
-+                         7801n 0.5375 8800n 0.5375 8801n 0.475 9800n 0.475
-+                         9801n 0.4125 10800n 0.4125 10801n 0.4)
+vinp    vinps  0      pwl(0 0.6 7800n 0.6 7801n 0.4 8800n 0.4
++                         8801n 0.4125 9800n 0.4125 9801n 0.475 10800n 0.475
++                         10801n 0.5375 11800n 0.5375 11801n 0.6 12800n 0.6
++                         12801n 0.6625 13800n 0.6625 13801n 0.725 14800n 0.725
++                         14801n 0.7875 15800n 0.7875 15801n 0.8)
+vinn    vinns  0      pwl(0 0.6 7800n 0.6 7801n 0.8 8800n 0.8
++                         8801n 0.7875 9800n 0.7875 9801n 0.725 10800n 0.725
++                         10801n 0.6625 11800n 0.6625 11801n 0.6 12800n 0.6
++                         12801n 0.5375 13800n 0.5375 13801n 0.475 14800n 0.475
++                         14801n 0.4125 15800n 0.4125 15801n 0.4)
 rinp    vinps  vinp   1k
 cinp    vinp   0      10p
 rinn    vinns  vinn   1k
@@ -58,8 +60,8 @@ cinn    vinn   0      10p
 * ------------------------------------------------------------------------------
 vp1     p1s    0      pulse(0 {vdd} 8n   1n 1n 491n 1000n)
 vp1d    p1ds   0      pulse(0 {vdd} 11n  1n 1n 491n 1000n)
-vp2     p2src  0      pulse(0 {vdd} 1560n 1n 1n 439n 1000n)
-vp2d    p2ds   0      pulse(0 {vdd} 1560n 1n 1n 442n 1000n)
+vp2     p2src  0      pulse(0 {vdd} 6560n 1n 1n 439n 1000n)
+vp2d    p2ds   0      pulse(0 {vdd} 6560n 1n 1n 442n 1000n)
 vp2s    p2ssrc 0      pulse(0 {vdd} 560n  1n 1n 439n 1000n)
 vrst    rsts   0      pulse({vdd} 0 530n 1n 1n 470n 1000n)
 rp1     p1s    p1     100
@@ -69,23 +71,23 @@ rp2d    p2ds   p2d    100
 rp2s    p2ssrc p2s    100
 rrst    rsts   int_rst 100
 
-* d = -4 for the transfer at 1560 ns, +4 at 2560 ns, then the value nearest
+* d = -4 for the transfer at 6560 ns, +4 at 7560 ns, then the value nearest
 * the input (-3 -3 -2 -1 0 1 2 3 3), changed at 530 ns of each cycle
-vsel0   s0s    0      pwl(0 0 2530n 0 2531n {vdd})
-vsel1   s1s    0      pwl(0 0 2530n 0 2531n {vdd} 3530n {vdd}
-+                         3531n 0 5530n 0 5531n {vdd})
-vsel2   s2s    0      pwl(0 0 2530n 0 2531n {vdd} 3530n {vdd}
-+                         3531n 0 6530n 0 6531n {vdd})
-vsel3   s3s    0      pwl(0 0 2530n 0 2531n {vdd} 3530n {vdd}
-+                         3531n 0 7530n 0 7531n {vdd})
-vsel4   s4s    0      pwl(0 0 2530n 0 2531n {vdd} 3530n {vdd}
-+                         3531n 0 8530n 0 8531n {vdd})
-vsel5   s5s    0      pwl(0 0 2530n 0 2531n {vdd} 3530n {vdd}
-+                         3531n 0 9530n 0 9531n {vdd})
-vsel6   s6s    0      pwl(0 0 2530n 0 2531n {vdd} 3530n {vdd}
-+                         3531n 0 10530n 0 10531n {vdd})
-vsel7   s7s    0      pwl(0 0 2530n 0 2531n {vdd} 3530n {vdd}
-+                         3531n 0)
+vsel0   s0s    0      pwl(0 0 7530n 0 7531n {vdd})
+vsel1   s1s    0      pwl(0 0 7530n 0 7531n {vdd} 8530n {vdd}
++                         8531n 0 10530n 0 10531n {vdd})
+vsel2   s2s    0      pwl(0 0 7530n 0 7531n {vdd} 8530n {vdd}
++                         8531n 0 11530n 0 11531n {vdd})
+vsel3   s3s    0      pwl(0 0 7530n 0 7531n {vdd} 8530n {vdd}
++                         8531n 0 12530n 0 12531n {vdd})
+vsel4   s4s    0      pwl(0 0 7530n 0 7531n {vdd} 8530n {vdd}
++                         8531n 0 13530n 0 13531n {vdd})
+vsel5   s5s    0      pwl(0 0 7530n 0 7531n {vdd} 8530n {vdd}
++                         8531n 0 14530n 0 14531n {vdd})
+vsel6   s6s    0      pwl(0 0 7530n 0 7531n {vdd} 8530n {vdd}
++                         8531n 0 15530n 0 15531n {vdd})
+vsel7   s7s    0      pwl(0 0 7530n 0 7531n {vdd} 8530n {vdd}
++                         8531n 0)
 rs0     s0s    sel0   100
 rs1     s1s    sel1   100
 rs2     s2s    sel2   100
@@ -105,18 +107,18 @@ cl2n    v1n    0      250f
 clsp    v1p    0      800f
 clsn    v1n    0      800f
 
-.tran 0.5n 12u 0 5n uic
-.save v(v1p) v(v1n) v(vinp) v(vinn)
+.tran 0.5n 17u 0 5n uic
+.save v(v1p) v(v1n) v(vinp) v(vinn) i(vmb1)
 
 .control
 run
 let v1d = v(v1p) - v(v1n)
 let vind = v(vinp) - v(vinn)
-meas tran vneg find v1d at=1990n
-meas tran vpos find v1d at=2990n
+meas tran vneg find v1d at=6990n
+meas tran vpos find v1d at=7990n
 * v1d per volt of (input - DAC), from the 1 V swing of d = -4 to +4
 let scale = vneg - vpos
-meas tran vzero find v1d at=6990n
+meas tran vzero find v1d at=12990n
 let dlist = vector(9)
 let dlist[0] = -3
 let dlist[1] = -3
@@ -130,8 +132,8 @@ let dlist[8] = 3
 let err = vector(9)
 let k = 0
 while k < 9
-  let tr = (k + 3) * 1e-6 + 990e-9
-  let ti = (k + 3) * 1e-6 + 495e-9
+  let tr = (k + 8) * 1e-6 + 990e-9
+  let ti = (k + 8) * 1e-6 + 495e-9
   meas tran vk find v1d at=$&tr
   meas tran xk find vind at=$&ti
   let dk = dlist[k]
@@ -143,5 +145,8 @@ end
 let worst = vecmax(abs(err)) * 1e6
 echo "DAC scale (v1d for 1 V of reference): $&scale"
 echo "error_uv = $&worst"
+meas tran ib1_run avg i(vmb1) from=5000n to=17000n
+let ib1_ua = ib1_run * 1e6
+echo "ib1_ua = $&ib1_ua"
 .endc
 .end

@@ -21,7 +21,6 @@ import model  # noqa: E402
 
 N = 256
 RATE = model.F_CLOCK / N
-LOBE = 8
 
 
 def codes(folder, name):
@@ -41,15 +40,10 @@ def spectrum(folder, target):
 
     figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
     axes.plot(frequency[1:], 10 * np.log10(power[1:] / full_scale + 1e-30), lw=0.7)
-
-    # the window's DC lobe, which the SNDR figure leaves out
-    axes.axvspan(frequency[1], frequency[LOBE], color="grey", alpha=0.2, lw=0,
-                 label="DC lobe, not counted")
-    axes.legend(fontsize=8, loc="lower left")
     axes.set_xscale("log")
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Power (dB re 0.4 V peak)")
-    axes.set_title(f"Model output, N = 256, SNDR {model.sndr_db(volts):.1f} dB")
+    axes.set_title(f"Model output, N = 256, SNDR {model.sndr_db(volts, model.SINE_CYCLES):.1f} dB")
     axes.set_ylim(-180, 10)
     axes.grid(True, which="both", lw=0.3)
     figure.tight_layout()

@@ -34,29 +34,33 @@ module gincr_model #(
   // ---------------------------------------------------------------------------
   // Block figures, nominal unless PARAMS names a file
   // ---------------------------------------------------------------------------
-  localparam int FIGURES = 20;
+  localparam int FIGURES = 22;
 
   string names [FIGURES] = '{
     "int1_gain", "int1_leak", "int1_offset", "int1_settle_error",
     "int2_gain", "int2_leak", "int2_offset", "int2_settle_error",
     "sum_v1", "sum_v2", "noise_white", "flicker_1hz",
     "threshold_1", "threshold_2", "threshold_3", "threshold_4",
-    "threshold_5", "threshold_6", "threshold_7", "threshold_8"
+    "threshold_5", "threshold_6", "threshold_7", "threshold_8",
+    "int1_swing", "int2_swing"
   };
 
-  // noise_white is V rms a sample at the input, flicker_1hz V/sqrt(Hz) at v_g
+  // noise_white is V rms a sample at the input, flicker_1hz V/sqrt(Hz) at v_g,
+  // the swings are the largest differential outputs in V
   real figure [FIGURES] = '{
     0.5, 0.0, 0.0, 0.0,
     1.0, 0.0, 0.0, 0.0,
     4.0, 2.0, 143.0e-6, 2.8e-6,
     -0.4375, -0.3125, -0.1875, -0.0625,
-    0.0625, 0.1875, 0.3125, 0.4375
+    0.0625, 0.1875, 0.3125, 0.4375,
+    0.5, 0.5
   };
 
   real int1_gain, int1_leak, int1_offset, int1_settle_error;
   real int2_gain, int2_leak, int2_offset, int2_settle_error;
   real sum_v1, sum_v2, noise_white, flicker_1hz;
   real threshold [8];
+  real int1_swing, int2_swing;
 
   // Every figure must be given once the file is named, so a block run that
   // printed nothing can never fall back to a nominal value.
@@ -100,7 +104,15 @@ module gincr_model #(
     noise_white       = figure[10];
     flicker_1hz       = figure[11];
     for (int i = 0; i < 8; i++) threshold[i] = figure[12 + i];
+    int1_swing        = figure[20];
+    int2_swing        = figure[21];
+    if (!(int1_swing > 0.0 && int2_swing > 0.0))
+      $fatal(1, "gincr_model: output swings must be positive");
   endtask
+
+  function automatic real limit(input real value, input real swing);
+    return value > swing ? swing : (value < -swing ? -swing : value);
+  endfunction
 
   // ---------------------------------------------------------------------------
   // DAC element errors and flicker poles
@@ -225,9 +237,9 @@ module gincr_model #(
       end
 
       target = (1.0 - int1_leak) * v1 + int1_gain * (x - dac + noise + int1_offset);
-      v1     = target - int1_settle_error * (target - v1);
+      v1     = limit(target - int1_settle_error * (target - v1), int1_swing);
       target = (1.0 - int2_leak) * v2 + int2_gain * (v1_sampled + int2_offset);
-      v2     = target - int2_settle_error * (target - v2);
+      v2     = limit(target - int2_settle_error * (target - v2), int2_swing);
     end
     if ($abs(v1) > v1_peak) v1_peak = $abs(v1);
     if ($abs(v2) > v2_peak) v2_peak = $abs(v2);

@@ -36,16 +36,18 @@ SOURCES = ["model/gincr_model_run.sv", "model/gincr_model.sv", "rtl/gincr_seq.sv
 FIGURES = ["int1_gain", "int1_leak", "int1_offset", "int1_settle_error",
            "int2_gain", "int2_leak", "int2_offset", "int2_settle_error",
            "sum_v1", "sum_v2", "noise_white", "flicker_1hz"] + \
-          [f"threshold_{i}" for i in range(1, 9)]
+          [f"threshold_{i}" for i in range(1, 9)] + ["int1_swing", "int2_swing"]
 
 # figure runs
 MISMATCH = 0.002
 SEED = 1
 SINE_PEAK = 0.4
-SINE_CONVERSIONS = 1024
+SINE_CYCLES = 0.05
+SINE_CONVERSIONS = 7813
 INL_LEVELS = 64
 NOISE_CONVERSIONS = 128
 SWEEP_LEVELS = 161
+OVER_RANGE = [0.45, -0.45, 0.5, -0.5, 0.6, -0.6, 0.1]
 PARALLEL = 2
 
 # Comparator offset for the residue sweep: 3.7 mV sigma at the comparator
@@ -73,34 +75,32 @@ def code_volts(code, n):
     return code * VREF / (4 * weight_sum(n))
 
 
-def sndr_db(samples, lobe=8):
-    """SNDR of one tone from a Kaiser-windowed FFT of the conversion results.
+def sndr_db(samples, cycles):
+    """SNDR of a tone of cycles per conversion from a least-squares fit.
 
-    The tone lobe is the largest bin away from DC with lobe bins either side.
-    Noise and distortion are the other bins, plus the bins that the DC and
-    tone lobes hide, filled at the median density of the others (the median
-    of white noise power in a bin is ln 2 times its mean), so that a
-    harmonic is never counted twice.
+    A sine at the known frequency plus DC is fitted, and everything else the
+    record holds, down to its own length, is noise and distortion.
     """
-    samples = np.asarray(samples, float)
-    if samples.ndim != 1 or len(samples) < 16 * lobe:
+    try:
+        samples = np.asarray(samples, float)
+        cycles = float(cycles)
+    except (TypeError, ValueError):
+        raise ModelError("conversion results or tone frequency are not numbers") from None
+    if samples.ndim != 1 or len(samples) < 64:
         raise ModelError("too few conversions for an SNDR")
     if not np.all(np.isfinite(samples)):
         raise ModelError("conversion results are not finite")
-    window = np.kaiser(len(samples), 20.0)
-    power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
-    peak = lobe + 1 + int(np.argmax(power[lobe + 1:]))
-    tone = slice(max(peak - lobe, lobe + 1), peak + lobe + 1)
-    signal = float(power[tone].sum())
-    others = np.ones(len(power), bool)
-    others[:lobe + 1] = False
-    others[tone] = False
-    if not others.any() or signal <= 0:
-        raise ModelError("spectrum holds no tone")
-    hidden = len(power) - np.count_nonzero(others)
-    rest = float(power[others].sum()) + hidden * float(np.median(power[others])) / math.log(2)
-    if rest <= 0:
-        raise ModelError("spectrum holds no noise")
+    if not 0 < cycles < 0.5:
+        raise ModelError(f"tone of {cycles} cycles a conversion is not below Nyquist")
+    phase = 2 * np.pi * cycles * np.arange(len(samples))
+    basis = np.column_stack((np.cos(phase), np.sin(phase), np.ones(len(samples))))
+    fit, _, rank, _ = np.linalg.lstsq(basis, samples, rcond=None)
+    if rank < 3:
+        raise ModelError("the record does not fix the tone")
+    signal = float(fit[0] ** 2 + fit[1] ** 2) / 2
+    rest = float(np.mean((samples - basis @ fit) ** 2))
+    if signal <= 1e-12 * float(np.mean(samples ** 2)) or rest <= 0:
+        raise ModelError("record holds no tone or no noise")
     return 10 * math.log10(signal / rest)
 
 
@@ -151,6 +151,30 @@ def settled(leak, gain, error):
     """
     a = ((1 - leak) - error) / (1 - error)
     return 1 - a, gain / (1 - error)
+
+
+def swing(rising, falling):
+    """Output swing of an integrator stepped up and then down until it clips.
+
+    Each run holds the output before its first step and after every step. A
+    run clips when its last step moves the output by less than a quarter of
+    its first. The smaller of the two extremes is the swing.
+    """
+    extremes = []
+    for run, sign in ((rising, 1), (falling, -1)):
+        try:
+            run = np.asarray(run, float)
+        except (TypeError, ValueError):
+            raise ModelError("swing run holds a value that is not a number") from None
+        if run.ndim != 1 or len(run) < 4 or not np.all(np.isfinite(run)):
+            raise ModelError("a swing run needs four finite outputs or more")
+        steps = sign * np.diff(run)
+        if steps[0] <= 0 or abs(steps[-1]) > steps[0] / 4:
+            raise ModelError("integrator output did not clip")
+        extremes.append(sign * float(run[-1]))
+    if min(extremes) <= 0:
+        raise ModelError("integrator output clipped on the wrong side of zero")
+    return min(extremes)
 
 
 # ------------------------------------------------------------------------------
@@ -206,28 +230,33 @@ def pwl(levels, edge, offset=0.0, scale=1.0, logic=False):
     return "pwl(" + " ".join(points) + ")"
 
 
-# first integrator, d per cycle from cycle 2: a full step each way and four
-# cycles at d = 0 on either side of zero, for gain, leakage and offset
-INT1_CODES = [0, 0, -4, 0, 0, 0, 0, 4, 4, 0, 0, 0, 0]
-INT1_STEP_CYCLE = 8
+# first integrator, d per cycle: reset until INT1_FIRST, a full step each way
+# and four cycles at d = 0 on either side of zero for gain, leakage and
+# offset, then full steps one way and the other until the output clips
+INT1_FIRST = 7
+INT1_CODES = [0] * INT1_FIRST + [-4, 0, 0, 0, 0, 4, 4, 0, 0, 0, 0]
+INT1_STEP_CYCLE = INT1_FIRST + 6
+INT1_SWING_CODES = [-4] * 5 + [4] * 8
 
 
 def int1_deck():
     drop = {"vp2", "vp2d", "vrst", "vsel"} | {f"rs{i}" for i in range(8)}
-    lower = [int(code >= 0) for code in INT1_CODES]
-    upper = [int(code == 4) for code in INT1_CODES]
+    codes = INT1_CODES + INT1_SWING_CODES
+    lower = [int(code >= 0) for code in codes]
+    upper = [int(code == 4) for code in codes]
+    first = INT1_FIRST * 1000
     lines = [
         body("int1_settle.sp", drop),
-        "* transfers from cycle 2, reset before",
-        "vp2     p2src  0      pulse(0 {vdd} 2560n 1n 1n 439n 1000n)",
-        "vp2d    p2ds   0      pulse(0 {vdd} 2560n 1n 1n 442n 1000n)",
-        "vrst    rsts   0      pwl(0 {vdd} 2530n {vdd} 2531n 0)",
+        f"* transfers from cycle {INT1_FIRST}, reset before",
+        f"vp2     p2src  0      pulse(0 {{vdd}} {first + 560}n 1n 1n 439n 1000n)",
+        f"vp2d    p2ds   0      pulse(0 {{vdd}} {first + 560}n 1n 1n 442n 1000n)",
+        f"vrst    rsts   0      pwl(0 {{vdd}} {first - 470}n {{vdd}} {first - 469}n 0)",
         "* elements 0 to 3 high for d >= 0, elements 4 to 7 for d = +4",
         f"vsell   sell   0      {pwl(lower, 530, logic=True)}",
         f"vselu   selu   0      {pwl(upper, 530, logic=True)}",
     ]
     lines += [f"rs{i}     {'sell' if i < 4 else 'selu'}   sel{i}   100" for i in range(8)]
-    stop = len(INT1_CODES) * 1000
+    stop = len(codes) * 1000
     step_start = INT1_STEP_CYCLE * 1000 + 560
     lines += [
         f".tran 0.2n {stop}n 0 2n uic",
@@ -236,7 +265,7 @@ def int1_deck():
         "run",
         "let v1d = v(v1p) - v(v1n)",
     ]
-    lines += [f"meas tran v1_{c} find v1d at={c * 1000 + 995}n" for c in range(1, len(INT1_CODES))]
+    lines += [f"meas tran v1_{c} find v1d at={c * 1000 + 995}n" for c in range(INT1_FIRST - 1, len(codes))]
     lines += [
         f"let err = abs(v1d - v1_{INT1_STEP_CYCLE})",
         f"let band = 1e-3 * abs(v1_{INT1_STEP_CYCLE} - v1_{INT1_STEP_CYCLE - 1})",
@@ -248,26 +277,29 @@ def int1_deck():
     return "\n".join(lines)
 
 
-# second integrator, v1 per cycle from cycle 5 (V differential)
+# second integrator, v1 per cycle from cycle 5 (V differential), then steps
+# one way and the other until the output clips
 INT2_INPUTS = [0.15] * 6 + [0, 0, 0, 0, -0.15, -0.15, 0, 0, 0, 0]
 INT2_FIRST = 5
 INT2_STEP_CYCLE = 10
+INT2_SWING_INPUTS = [0.3] * 4 + [-0.3] * 7
 
 
 def int2_deck():
     # v1 moves 200 ns after p1 ends, as after int1's transfer
+    inputs = INT2_INPUTS + INT2_SWING_INPUTS
     lines = [
         body("int2_settle.sp", {"vv1p", "vv1n"}),
-        f"vv1p   v1px  0     {pwl(INT2_INPUTS, -300, offset=0.3, scale=0.5)}",
-        f"vv1n   v1nx  0     {pwl(INT2_INPUTS, -300, offset=0.3, scale=-0.5)}",
+        f"vv1p   v1px  0     {pwl(inputs, -300, offset=0.3, scale=0.5)}",
+        f"vv1n   v1nx  0     {pwl(inputs, -300, offset=0.3, scale=-0.5)}",
         ".control",
         "set num_threads=1",
         "save v(v2p) v(v2n) v(v1p) v(v1n)",
-        f"tran 0.2n {len(INT2_INPUTS) * 1000}n 0 0.5n",
+        f"tran 0.2n {len(inputs) * 1000}n 0 0.5n",
         "let v2d = v(v2p) - v(v2n)",
         "let v1d = v(v1p) - v(v1n)",
     ]
-    for c in range(INT2_FIRST - 1, len(INT2_INPUTS)):
+    for c in range(INT2_FIRST - 1, len(inputs)):
         lines.append(f"meas tran v2_{c} find v2d at={c * 1000 + 995}n")
         lines.append(f"meas tran v1_{c} find v1d at={c * 1000 + 490}n")
     step_start = INT2_STEP_CYCLE * 1000 + 560
@@ -376,7 +408,7 @@ def parameters(runs, netlist_text):
 
     # first integrator: v1 after each transfer against d
     int1 = runs["int1"]
-    cycles = range(2, len(INT1_CODES))
+    cycles = range(INT1_FIRST, len(INT1_CODES))
     before = [need(int1, f"v1_{c - 1}", "int1") for c in cycles]
     after = [need(int1, f"v1_{c}", "int1") for c in cycles]
     drive = [-INT1_CODES[c] * DELTA for c in cycles]
@@ -385,6 +417,10 @@ def parameters(runs, netlist_text):
     figures["int1_leak"], figures["int1_gain"] = settled(leak, gain, error)
     figures["int1_offset"] = offset
     figures["int1_settle_error"] = error
+    up = INT1_SWING_CODES.count(-4)
+    ends = [need(int1, f"v1_{c}", "int1")
+            for c in range(len(INT1_CODES) - 1, len(INT1_CODES) + len(INT1_SWING_CODES))]
+    figures["int1_swing"] = swing(ends[:up + 1], ends[up:])
 
     # second integrator: v2 after each transfer against the sampled v1
     int2 = runs["int2"]
@@ -397,6 +433,10 @@ def parameters(runs, netlist_text):
     figures["int2_leak"], figures["int2_gain"] = settled(leak, gain, error)
     figures["int2_offset"] = offset
     figures["int2_settle_error"] = error
+    up = INT2_SWING_INPUTS.count(0.3)
+    ends = [need(int2, f"v2_{c}", "int2")
+            for c in range(len(INT2_INPUTS) - 1, len(INT2_INPUTS) + len(INT2_SWING_INPUTS))]
+    figures["int2_swing"] = swing(ends[:up + 1], ends[up:])
 
     figures["sum_v1"], figures["sum_v2"] = summing_gains(netlist_text)
     for i in range(1, 9):
@@ -571,10 +611,11 @@ def figures_main():
         print(f"model parameter {key} {figures[key]:.6g} at {name}")
     runs = {}
 
-    # SNDR, N = 256, mismatch and noise on
-    frequency = F_CLOCK / 256 / 20
-    codes, _ = run_model(folder, "sndr", params, 256, sine=(SINE_PEAK, frequency, SINE_CONVERSIONS))
-    runs["sndr_db"] = sndr_db([code_volts(code, 256) for code in codes])
+    # SNDR, N = 256, mismatch and noise on, the longest run beside the others
+    frequency = SINE_CYCLES * F_CLOCK / 256
+    pool = ThreadPoolExecutor(1)
+    sine = pool.submit(run_model, folder, "sndr", params, 256,
+                       sine=(SINE_PEAK, frequency, SINE_CONVERSIONS))
 
     # INL, N = 256, mismatch on, noise off, Smart-DEM and fixed selection
     levels = np.linspace(-SINE_PEAK, SINE_PEAK, INL_LEVELS)
@@ -595,9 +636,18 @@ def figures_main():
     # what a straight line leaves
     residue = inl_volts(levels, [code_volts(code, 64) for code in codes])
 
+    # over-range inputs, then one in range to show recovery
+    over_codes, over_peaks = run_model(folder, "over_range", params, 64, levels=OVER_RANGE,
+                                       noise=False, mismatch=0.0)
+
+    codes, _ = sine.result()
+    pool.shutdown()
+    runs["sndr_db"] = sndr_db([code_volts(code, 256) for code in codes], SINE_CYCLES)
+
     where = f"model at {name}, parameters from {SOURCE}"
     print(f"model: sndr_db, N = 256, {SINE_CONVERSIONS} conversions of a {SINE_PEAK} V sine at "
-          f"{frequency:.4g} Hz, {MISMATCH:.1%} element sigma (seed {SEED}), noise on, {where}")
+          f"{frequency:.4g} Hz, {MISMATCH:.1%} element sigma (seed {SEED}), noise on, "
+          f"residue of a least-squares sine and DC fit, {where}")
     print(f"sndr_db = {runs['sndr_db']:.3f}")
     print(f"model: inl_uv and inl_fixed_uv, N = 256, {INL_LEVELS} levels across +-{SINE_PEAK} V, "
           f"least-squares line removed, noise off, Smart-DEM and thermometer selection, {where}")
@@ -616,6 +666,15 @@ def figures_main():
     print(f"v1_peak_mv = {1e3 * peaks['v1_peak']:.3f}")
     print(f"v2_peak_mv = {1e3 * peaks['v2_peak']:.3f}")
     print(f"residue_uv = {1e6 * residue:.3f}")
+    print(f"model: over-range conversions at N = 64 in this order, noise and mismatch off, "
+          f"swings {1e3 * figures['int1_swing']:.1f} and {1e3 * figures['int2_swing']:.1f} mV, "
+          f"full scale {4 * weight_sum(64)}, {where}")
+    for x, code in zip(OVER_RANGE, over_codes):
+        label = f"{'m' if x < 0 else 'p'}{round(abs(x) * 1000):03d}"
+        print(f"over_{label}_code = {code}")
+        print(f"over_{label}_mv = {1e3 * code_volts(code, 64):.3f}")
+    print(f"over_v1_peak_mv = {1e3 * over_peaks['v1_peak']:.3f}")
+    print(f"over_v2_peak_mv = {1e3 * over_peaks['v2_peak']:.3f}")
     print(f"model: block runs {blocks:.0f} s, whole bench {time.time() - started:.0f} s")
 
 

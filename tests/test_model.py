@@ -19,36 +19,56 @@ SUM_DECK = (ROOT / "spice" / "gincr_sum.sp").read_text()
 # ------------------------------------------------------------------------------
 # SNDR
 # ------------------------------------------------------------------------------
-def tone(count, amplitude, cycles, phase=0.3):
-    return amplitude * np.sin(2 * np.pi * cycles * np.arange(count) / count + phase)
+COUNT = model.SINE_CONVERSIONS
+CYCLES = model.SINE_CYCLES
+
+
+def tone(amplitude, cycles, phase=0.3, count=COUNT):
+    return amplitude * np.sin(2 * np.pi * cycles * np.arange(count) + phase)
 
 
 @pytest.mark.parametrize("amplitude, sigma", [(0.4, 10e-6), (0.2, 10e-6), (0.4, 40e-6)])
 def test_sndr_of_a_sine_in_white_noise(amplitude, sigma):
-    # mean over eight noise draws, each about 0.3 dB apart
+    # one draw of 7813 samples spreads the noise power by 1.6%, 0.07 dB
     expected = 10 * math.log10(amplitude ** 2 / 2 / sigma ** 2)
-    results = [model.sndr_db(tone(1024, amplitude, 51.2)
-                             + np.random.default_rng(seed).normal(0.0, sigma, 1024))
-               for seed in range(8)]
-    assert np.mean(results) == pytest.approx(expected, abs=0.3)
+    noise = np.random.default_rng(3).normal(0.0, sigma, COUNT)
+    assert model.sndr_db(tone(amplitude, CYCLES) + noise, CYCLES) == pytest.approx(expected, abs=0.2)
 
 
-def test_sndr_counts_a_harmonic():
-    # a second harmonic 1000 times below the tone, no noise: 60 dB
-    samples = tone(1024, 0.4, 51.2) + tone(1024, 0.4e-3, 102.4)
-    assert model.sndr_db(samples) == pytest.approx(60.0, abs=0.1)
+@pytest.mark.parametrize("harmonic, expected", [(0.4e-3, 60.0), (0.8e-3, 53.979)])
+def test_sndr_counts_a_harmonic(harmonic, expected):
+    # 20 log10(0.4 / harmonic), no noise
+    samples = tone(0.4, CYCLES) + tone(harmonic, 2 * CYCLES, phase=1.1)
+    assert model.sndr_db(samples, CYCLES) == pytest.approx(expected, abs=0.02)
+
+
+def test_sndr_counts_a_drift_inside_the_dc_lobe():
+    # three cycles over the record, where a windowed FFT's DC lobe lies: 80 dB
+    drift = tone(40e-6, 3 / COUNT, phase=0.7)
+    assert model.sndr_db(tone(0.4, CYCLES) + drift, CYCLES) == pytest.approx(80.0, abs=0.05)
 
 
 def test_sndr_ignores_an_offset():
-    noise = np.random.default_rng(4).normal(0.0, 10e-6, 1024)
-    plain = model.sndr_db(tone(1024, 0.4, 51.2) + noise)
-    assert model.sndr_db(tone(1024, 0.4, 51.2) + noise + 0.01) == pytest.approx(plain, abs=0.01)
+    noise = np.random.default_rng(4).normal(0.0, 10e-6, COUNT)
+    plain = model.sndr_db(tone(0.4, CYCLES) + noise, CYCLES)
+    assert model.sndr_db(tone(0.4, CYCLES) + noise + 0.01, CYCLES) == pytest.approx(plain, abs=0.01)
 
 
-@pytest.mark.parametrize("samples", [[], [0.1] * 20, [0.0, math.nan] * 512])
-def test_sndr_refuses_short_or_broken_input(samples):
+def test_sndr_at_the_wrong_frequency_is_poor():
+    noise = np.random.default_rng(5).normal(0.0, 10e-6, COUNT)
+    assert model.sndr_db(tone(0.4, CYCLES) + noise, CYCLES * 1.01) < 20
+
+
+@pytest.mark.parametrize("samples, cycles", [([], CYCLES), (None, CYCLES), ([0.1] * 20, CYCLES),
+                                             ([0.0, math.nan] * 512, CYCLES),
+                                             (["0.1", "a"] * 512, CYCLES),
+                                             (np.zeros((2, 512)), CYCLES),
+                                             (np.ones(1024), CYCLES),
+                                             (tone(0.4, CYCLES), 0.0), (tone(0.4, CYCLES), 0.5),
+                                             (tone(0.4, CYCLES), "fast")])
+def test_sndr_refuses_missing_or_broken_input(samples, cycles):
     with pytest.raises(model.ModelError):
-        model.sndr_db(samples)
+        model.sndr_db(samples, cycles)
 
 
 # ------------------------------------------------------------------------------
@@ -155,6 +175,28 @@ def test_summing_gains_refuse_a_netlist_without_the_block():
         model.summing_gains("* nothing here\n")
 
 
+def test_swing_is_the_smaller_extreme_in_both_orders():
+    rising = [-0.25, 0.0, 0.25, 0.5, 0.52, 0.52]
+    falling = [0.52, 0.27, 0.02, -0.23, -0.48, -0.56, -0.56]
+    assert model.swing(rising, falling) == pytest.approx(0.52)
+    mirrored_rising = [-0.25, 0.0, 0.25, 0.5, 0.6, 0.6]
+    mirrored_falling = [0.6, 0.35, 0.1, -0.15, -0.4, -0.48, -0.48]
+    assert model.swing(mirrored_rising, mirrored_falling) == pytest.approx(0.48)
+
+
+@pytest.mark.parametrize("rising, falling", [
+    ([-0.25, 0.0, 0.25, 0.5, 0.75], [0.75, 0.5, 0.3, 0.3]),      # never clips going up
+    ([0.0, -0.25, -0.5, -0.5], [-0.5, -0.75, -0.8, -0.8]),       # steps the wrong way
+    ([0.0, 0.25, 0.5, 0.5], [0.5, 0.25, 0.2, 0.2]),             # clips above zero
+    ([0.0, 0.25, 0.5], [0.5, -0.25, -0.5, -0.5]),               # too short
+    ([0.0, 0.25, math.nan, 0.5], [0.5, 0.25, -0.5, -0.5]),
+    ([0.0, 0.25, "high", 0.5], [0.5, 0.25, -0.5, -0.5]),
+])
+def test_swing_refuses_a_run_that_did_not_clip_or_is_broken(rising, falling):
+    with pytest.raises(model.ModelError):
+        model.swing(rising, falling)
+
+
 def test_noise_figures_per_sample():
     # sqrt(sum W^2)/M = 0.07238 at N = 256, summed by hand
     parts = {"wideband": 3e-6, "ktc": 4e-6, "current": 0.0, "flicker_1hz": 2.5e-6}
@@ -166,7 +208,7 @@ def test_noise_figures_per_sample():
 def nominal():
     figures = {name: 0.0 for name in model.FIGURES}
     figures.update(int1_gain=0.5, int2_gain=1.0, sum_v1=4.0, sum_v2=2.0,
-                   noise_white=100e-6, flicker_1hz=2e-6)
+                   noise_white=100e-6, flicker_1hz=2e-6, int1_swing=0.5, int2_swing=0.5)
     for i in range(1, 9):
         figures[f"threshold_{i}"] = (i - 4.5) * model.DELTA
     return figures
@@ -213,6 +255,37 @@ def test_model_with_corner_file_converts_dc(tmp_path):
     codes = model.dc_codes(64, [-0.3, 0.3], tmp_path, tmp_path / "p.txt")
     assert codes[0] < 0 < codes[1]
     assert abs(codes[1] - ideal_code(0.3, 64)) < 2
+
+
+def test_model_clamps_over_range_inputs_and_recovers(tmp_path):
+    # full scale is 4 M = 7812 at N = 64, and the integrators reset between
+    # conversions, so 0.1 V after 0.6 V reads as ever
+    figures = nominal()
+    figures.update(int1_swing=0.3, int2_swing=0.2)
+    model.write_params(tmp_path / "p.txt", figures)
+    inputs = [0.45, 0.6, -0.6, 0.1]
+    codes, peaks = model.run_model(tmp_path, "over", tmp_path / "p.txt", 64, levels=inputs,
+                                   noise=False, mismatch=0.0)
+    assert abs(codes[0] - ideal_code(0.45, 64)) < 2
+    assert codes[1:3] == [7812, -7812]
+    assert abs(codes[3] - ideal_code(0.1, 64)) < 2
+    assert peaks["v1_peak"] == pytest.approx(0.3)
+    assert peaks["v2_peak"] == pytest.approx(0.2)
+
+    # without the clamp the first integrator runs far past it
+    figures.update(int1_swing=10.0, int2_swing=10.0)
+    model.write_params(tmp_path / "p.txt", figures)
+    _, peaks = model.run_model(tmp_path, "free", tmp_path / "p.txt", 64, levels=inputs,
+                               noise=False, mismatch=0.0)
+    assert peaks["v1_peak"] > 1.0
+
+
+def test_model_refuses_a_swing_of_zero(tmp_path):
+    figures = nominal()
+    figures["int2_swing"] = 0.0
+    model.write_params(tmp_path / "p.txt", figures)
+    with pytest.raises(model.ModelError, match="swing"):
+        model.dc_codes(64, [0.1], tmp_path, tmp_path / "p.txt")
 
 
 def test_model_refuses_a_file_that_lacks_a_figure(tmp_path):
