@@ -51,6 +51,29 @@ A code converts to the differential input as x = result Vref / (4 M), where
 Vref = vrefp - vrefn and M = (N - 1)(N - 2) / 2. Inputs beyond the span clamp
 at full scale.
 
+The model bench shows the clamp (``signoff sim signoff/gincr.toml model`` at
+tt, its over-range run at N = 64 with noise and mismatch off). In the model
+each integrator's output is limited to the swing that its block run reaches
+when it is stepped past its range, 1.18 V differential for the first and
+1.20 V for the second at tt. The run converts the inputs below in this order.
+
+========== ========== ==========
+Input      Code       Read as
+========== ========== ==========
++0.45 V    +7031      +450.0 mV
+-0.45 V    -7031      -450.0 mV
++0.5 V     +7812      +500.0 mV
+-0.5 V     -7812      -500.0 mV
++0.6 V     +7812      +500.0 mV
+-0.6 V     -7812      -500.0 mV
++0.1 V     +1562      +99.97 mV
+========== ========== ==========
+
+Inputs convert linearly up to the DAC's full scale of 0.5 V, and beyond it the
+code holds at full scale. Both integrators are reset as each conversion
+starts, so the 0.1 V conversion that follows -0.6 V gives the code of the
+ideal transfer. No transistor run covers over-range inputs.
+
 3. Timing
 =========
 
@@ -95,8 +118,8 @@ Figure                          N = 64         N = 256
 Conversion rate                 15.6 kS/s      3.906 kS/s
 LSB                             64.0 uV        3.86 uV
 Full scale                      +-7812         +-129540
-Input noise, estimate (ff_hot)  21.89 uV rms   12.53 uV rms
-Model noise at 0 V (tt)         not run        10.54 uV rms
+Input noise, estimate (ff_hot)  21.86 uV rms   12.51 uV rms
+Model noise at 0 V (tt)         not run        10.46 uV rms
 Transistor power (tt)           116.1 uW       not run
 Sequencer power (flow, typ)     22.8 uW        22.8 uW
 =============================== ============== ==============
@@ -119,7 +142,10 @@ that gave the worst value, the source and the run. "CI" is ``signoff run
 signoff/gincr.toml`` in ``.ci/run`` on a clean clone. "signoff sim" is the
 bench run alone at each corner on this landing's commit. "Extracted" means
 the first integrator's Magic extraction (capacitance only), reduced as
-described in Section 7.
+described in Section 7. Every integrator bench takes its bias currents and
+vcmi from gincr_bias. The loop benches break the loops in the amplifier's
+schematic and load each of its nets with the capacitance that the
+extraction gives that net.
 
 ============================ ============ =============== ======== ============ =============
 Row                          Limit        Figure          Corner   Source       Run
@@ -131,19 +157,23 @@ convert, N = 64              <= 0.5 mV    0.0128 mV       tt,      extracted    
 convert, N = 64              <= 0.5 mV    0.0128 mV       ff_hot   extracted    CI
 power                        <= 300 uW    116.1 uW        tt       extracted    CI
 offset, 30 samples           <= 4 mV      0.759 mV        tt       extracted    CI
-noise256                     <= 15 uV     12.53 uV        ff_hot   extracted,   CI
+noise256                     <= 15 uV     12.51 uV        ff_hot   extracted,   signoff sim
                                                                    estimate
-noise64                      <= 30 uV     21.89 uV        ff_hot   extracted,   CI
+noise64                      <= 30 uV     21.86 uV        ff_hot   extracted,   signoff sim
                                                                    estimate
-settle, 0.1% of a DAC step   <= 350 ns    261.5 ns        ss_cold  extracted    CI
-span at 1.08 V and 0 C       <= 50 uV     40.85 uV        ff       extracted    CI
-loop1                        >= 60 deg    64.75 deg       ff_hot   schematic    CI
-loop1_cm                     >= 45 deg    94.81 deg       ss_cold  schematic    CI
-loop2                        >= 60 deg    68.77 deg       ff_hot   schematic    CI
-loop2_cm                     >= 45 deg    117.8 deg       ff_hot   schematic    CI
+settle, 0.1% of a DAC step   <= 350 ns    283.0 ns        ss_cold  extracted    signoff sim
+span at 1.08 V and 0 C       <= 50 uV     47.59 uV        ff       extracted    signoff sim
+loop1                        >= 60 deg    60.17 deg       ff_hot   schematic,   signoff sim
+                                                                   extracted
+                                                                   loads
+loop1_cm                     >= 45 deg    97.56 deg       ss_cold  schematic,   signoff sim
+                                                                   extracted
+                                                                   loads
+loop2                        >= 60 deg    73.39 deg       ss_cold  schematic    signoff sim
+loop2_cm                     >= 45 deg    118.2 deg       tt       schematic    signoff sim
 startup                      <= 10 us     3.85 us         ss_cold  schematic    CI
-sndr, N = 256                >= 80 dB     88.36 dB        ff_hot   model        signoff sim
-inl, N = 256                 <= 30 uV     2.10 uV         ss_cold  model        signoff sim
+sndr, N = 256                >= 80 dB     87.14 dB        ff_hot   model        signoff sim
+inl, N = 256                 <= 30 uV     2.07 uV         tt       model        signoff sim
 agree, N = 64                <= 0.3 mV    0.064 mV        ss_cold, model and    CI
                                                           ff_hot   transistors
 logic                        0            0               none     model, RTL   signoff sim
@@ -152,9 +182,10 @@ logic_reset                  0            0               none     RTL          
 flow_violations              0            0               none     flow         signoff sim
 setup_slack, 5% derate       >= 0 ns      16.83 ns        slow     flow         signoff sim
 hold_slack, 5% derate        >= 0 ns      0.104 ns        fast     flow         signoff sim
-noise256_stretch             <= 10 uV     12.53 uV,       ff_hot   extracted,   CI
+noise256_stretch             <= 10 uV     12.51 uV,       ff_hot   extracted,   signoff sim
                                           missed                   estimate
-sndr_stretch                 >= 88 dB     88.36 dB        ff_hot   model        signoff sim
+sndr_stretch                 >= 88 dB     87.14 dB,       ff_hot   model        signoff sim
+                                          missed
 ============================ ============ =============== ======== ============ =============
 
 The transistor figures in CI come from the run of the previous landing,
@@ -172,10 +203,12 @@ The model's figures take their parameters from block runs at the same
 corner: the first and second integrators' transients (gain, leakage,
 settling error, offset), the quantizer bench (thresholds), the summing
 capacitors of the netlist and int1_noise (white and 1/f noise at the
-virtual ground). Its SNDR uses 1024 conversions of a 0.4 V peak sine at
-195.3 Hz with 0.2% sigma of fixed-seed element mismatch and noise on. The
-bins of the window's DC lobe, below about 34 Hz, are filled at the median noise
-density instead of being counted.
+virtual ground). Its SNDR uses 7813 conversions (2.0 s) of a 0.4 V peak
+sine at 195.3 Hz with 0.2% sigma of fixed-seed element mismatch and noise
+on. A sine at that frequency plus DC is fitted by least squares, and the
+mean square of what remains is the noise and distortion, so the flicker
+noise down to 0.5 Hz, the lower edge of the noise estimate, is counted. The
+model bench takes about 10 minutes a corner, most of it this run.
 
 6. Linearity
 ============
@@ -189,9 +222,9 @@ selection of the first p elements.
 =========== ============ ==================
 Corner      Smart-DEM    Fixed selection
 =========== ============ ==================
-tt          2.07 uV      242.7 uV
-ss_cold     2.10 uV      237.2 uV
-ff_hot      2.03 uV      272.7 uV
+tt          2.07 uV      245.5 uV
+ss_cold     1.98 uV      233.2 uV
+ff_hot      1.97 uV      300.7 uV
 =========== ============ ==================
 
 The figures come from the model bench (``signoff sim signoff/gincr.toml
@@ -203,7 +236,7 @@ model``) at each corner. The plots below are from its run at tt, drawn by
 .. image:: model_spectrum.png
 
 The largest residue over a sweep of 161 DC levels at N = 64 with comparator
-offsets of 3.7 mV sigma is 58.4 uV at tt, 61.9 uV at ss_cold and 61.3 uV at
+offsets of 3.7 mV sigma is 60.0 uV at tt, 61.1 uV at ss_cold and 65.7 uV at
 ff_hot, against the
 60 uV that the accuracy budget holds for each of the two residues that the
 conversion rows subtract (design failure 7.3).

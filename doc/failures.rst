@@ -182,6 +182,60 @@ was made. Figures name the bench that showed them.
    rows still hold at every corner, and the stretch row of 10 uV is still
    missed.
 
+2.14 Integrator benches biased by ideal sinks
+   int1_settle, int1_loop, int1_noise, int1_offset, sample_span, int2_loop
+   and int2_settle sank 5 and 2.5 uA from ideal sources at every corner.
+   gincr_bias, loaded by the amplifiers' own diodes, gives 3.34, 4.81 and
+   6.90 uA on ib1 and 1.68, 2.41 and 3.46 uA on ib2 at ss_cold, tt and
+   ff_hot (int1_settle and int2_settle, signoff sim). Every one of these
+   benches now instantiates gincr_bias and takes ib1, ib2 and vcmi from it,
+   and the output that the bench does not use drives a diode of the other
+   amplifier's size. The int1 transients ramp the supply from zero and hold
+   the reset for five more cycles, because the bias needs about 4 us to
+   start (ib1 is within 0.2% of its final value from 4 to 5 us at
+   ss_cold). The other benches start from an operating point, where the
+   bias runs. The loop benches give each copy a bias block of its own, so
+   that no copy's injection reaches another through ibias or vcmi. Each
+   bench prints the current it was given (ib1_ua or ib2_ua). The model's
+   residue sweep, whose int1 and int2 parameters come from these benches,
+   moves from 58.4, 61.9 and 61.3 uV to 60.0, 61.1 and 65.7 uV at tt,
+   ss_cold and ff_hot (model bench, signoff sim).
+
+   The table lists the figures of ``signoff sim`` at each corner before and
+   after, with the first integrator extracted in int1_settle, int1_noise,
+   int1_offset and sample_span, and schematics elsewhere. The int1_loop
+   figures after include the loads of 2.15, and the sample_span figures the
+   zero of 2.16.
+
+   ======================== ================ ================ ================
+   Figure                   tt               ss_cold          ff_hot
+   ======================== ================ ================ ================
+   int1_settle t_settle_ns  170.87 to 144.27 261.54 to 282.97 244.96 to 136.29
+   sample_span error_uv     27.39 to 36.84   14.00 to 29.41   40.85 to 47.59
+   int1_loop pm_deg         70.88 to 67.76   68.33 to 73.70   64.75 to 60.17
+   int1_loop cm_pm_deg      103.33 to 101.07 94.81 to 97.56   105.10 to 102.11
+   int1_noise vn256_uv      11.65 to 11.65   11.17 to 11.16   12.53 to 12.51
+   int1_noise vn64_uv       20.15 to 20.15   19.16 to 19.06   21.89 to 21.86
+   int2_loop pm_deg         80.75 to 79.49   89.27 to 73.39   68.77 to 79.41
+   int2_loop cm_pm_deg      117.93 to 118.16 118.31 to 118.19 117.84 to 118.60
+   int2_settle t_settle2_ns 216.25 to 220.25 239.75 to 275.75 199.25 to 175.25
+   ======================== ================ ================ ================
+
+2.15 Loop margin judged without the extracted loads
+   int1_loop broke the loops of the OTA1 schematic with estimated loads of
+   15, 30 and 40 fF on vgp, v1p and rpp, where the extraction has 169, 181
+   and 96 fF. The loops are still broken in the schematic copy, and every
+   net of the copy, the amplifier's inner nets included, now carries the
+   total capacitance of that net in build/layout/gincr_int1_sim.spice taken
+   to ground. With the bias block of 2.14, loop1 at ff_hot falls from 64.75
+   to 60.17 degrees, in the reset configuration during p1, which holds the
+   specification's 60 degrees by 0.17 degree.
+
+2.16 Span error referred to the wrong cycle
+   sample_span subtracted v1 of the cycle at -0.125 V (d = -1) as its zero
+   instead of the cycle at 0 V, one cycle later. The bench now reads vzero
+   at the end of the 0 V cycle.
+
 3. Second integrator and quantizer
 ==================================
 
@@ -835,6 +889,44 @@ worst at ff_70c_1v08.
    about 2 mV. The excess of 1.9 uV a residue stays within the 180 uV of
    margin of the budget, and the comparator offset stands unmet in the
    pending list.
+
+7.4 SNDR hid the flicker noise below 34 Hz
+   sndr_db filled the nine bins of the Kaiser window's DC lobe at the
+   median of the flat bins, and its 1,024 conversions (0.26 s) saw nothing
+   below 3.8 Hz, while the noise estimate integrates the flicker from
+   0.5 Hz. sndr_db now fits a sine at the known frequency plus DC by least
+   squares and takes the mean square of the residual as noise and
+   distortion, with no bins filled, over 7,813 conversions (2.0 s), so the
+   record reaches 0.5 Hz. The model bench takes 578 to 588 s a corner, of
+   its 30 minutes. On the record of the model bench at tt the old
+   measurement gives 88.92 dB over its first 1,024 conversions and the fit
+   87.77 dB over all of them. The tests check white noise of known rms, a
+   harmonic of known size and a drift inside the former DC lobe against
+   closed-form answers.
+
+   The table lists sndr_db of the model bench (``signoff sim``) before and
+   after, the former from the runs of the previous landing.
+
+   ========  ========  ========
+   Corner    Before    After
+   ========  ========  ========
+   tt        89.06     87.77
+   ss_cold   89.29     88.14
+   ff_hot    88.36     87.14
+   ========  ========  ========
+
+   sndr holds at every corner. The stretch row of 88 dB is now missed at tt
+   and ff_hot.
+
+7.5 Integrator outputs without a limit
+   The model let both integrators run without a limit, so it said nothing
+   about inputs beyond the span. The int1 and int2 block runs of the model
+   bench now step each integrator past its range both ways after the
+   cycles that give its gain, and the model clips each output at the
+   smaller of the two extremes. The swings are 1.06, 1.18 and 1.28 V
+   differential for int1 and 1.07, 1.20 and 1.31 V for int2 at ss_cold, tt
+   and ff_hot. With the clamp the cint2_half fault still brings the model's
+   SNDR to 72.6 dB at tt (1,024 conversions with int2_gain at 1.98).
 
 8. Sequencer flow
 =================

@@ -53,7 +53,7 @@ module gincr_model #(
     4.0, 2.0, 143.0e-6, 2.8e-6,
     -0.4375, -0.3125, -0.1875, -0.0625,
     0.0625, 0.1875, 0.3125, 0.4375,
-    0.5, 0.5
+    1.2, 1.2
   };
 
   real int1_gain, int1_leak, int1_offset, int1_settle_error;

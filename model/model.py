@@ -232,16 +232,19 @@ def pwl(levels, edge, offset=0.0, scale=1.0, logic=False):
 
 # first integrator, d per cycle: reset until INT1_FIRST, a full step each way
 # and four cycles at d = 0 on either side of zero for gain, leakage and
-# offset, then full steps one way and the other until the output clips
+# offset, then steps one way and the other until the output clips, each
+# with the input at 0.4 V against d = -4 or the reverse (0.45 V of v1)
 INT1_FIRST = 7
 INT1_CODES = [0] * INT1_FIRST + [-4, 0, 0, 0, 0, 4, 4, 0, 0, 0, 0]
 INT1_STEP_CYCLE = INT1_FIRST + 6
-INT1_SWING_CODES = [-4] * 5 + [4] * 8
+INT1_SWING_CODES = [-4] * 6 + [4] * 11
+INT1_SWING_INPUT = 0.4
 
 
 def int1_deck():
-    drop = {"vp2", "vp2d", "vrst", "vsel"} | {f"rs{i}" for i in range(8)}
+    drop = {"vp2", "vp2d", "vrst", "vsel", "vin", "rinp", "rinn"} | {f"rs{i}" for i in range(8)}
     codes = INT1_CODES + INT1_SWING_CODES
+    inputs = [0.0] * len(INT1_CODES) + [-INT1_SWING_INPUT * code / 4 for code in INT1_SWING_CODES]
     lower = [int(code >= 0) for code in codes]
     upper = [int(code == 4) for code in codes]
     first = INT1_FIRST * 1000
@@ -250,7 +253,12 @@ def int1_deck():
         f"* transfers from cycle {INT1_FIRST}, reset before",
         f"vp2     p2src  0      pulse(0 {{vdd}} {first + 560}n 1n 1n 439n 1000n)",
         f"vp2d    p2ds   0      pulse(0 {{vdd}} {first + 560}n 1n 1n 442n 1000n)",
-        f"vrst    rsts   0      pwl(0 {{vdd}} {first - 470}n {{vdd}} {first - 469}n 0)",
+        f"vrst    rsts   0      pwl(0 {{vdd}} {first + 530}n {{vdd}} {first + 531}n 0)",
+        "* input changed 200 ns before its cycle",
+        f"vinp    vinps  0      {pwl(inputs, -200, offset=0.6, scale=0.5)}",
+        f"vinn    vinns  0      {pwl(inputs, -200, offset=0.6, scale=-0.5)}",
+        "rinp    vinps  vinp   1k",
+        "rinn    vinns  vinn   1k",
         "* elements 0 to 3 high for d >= 0, elements 4 to 7 for d = +4",
         f"vsell   sell   0      {pwl(lower, 530, logic=True)}",
         f"vselu   selu   0      {pwl(upper, 530, logic=True)}",
@@ -282,7 +290,7 @@ def int1_deck():
 INT2_INPUTS = [0.15] * 6 + [0, 0, 0, 0, -0.15, -0.15, 0, 0, 0, 0]
 INT2_FIRST = 5
 INT2_STEP_CYCLE = 10
-INT2_SWING_INPUTS = [0.3] * 4 + [-0.3] * 7
+INT2_SWING_INPUTS = [0.6] * 5 + [-0.6] * 9
 
 
 def int2_deck():
@@ -433,7 +441,7 @@ def parameters(runs, netlist_text):
     figures["int2_leak"], figures["int2_gain"] = settled(leak, gain, error)
     figures["int2_offset"] = offset
     figures["int2_settle_error"] = error
-    up = INT2_SWING_INPUTS.count(0.3)
+    up = INT2_SWING_INPUTS.count(0.6)
     ends = [need(int2, f"v2_{c}", "int2")
             for c in range(len(INT2_INPUTS) - 1, len(INT2_INPUTS) + len(INT2_SWING_INPUTS))]
     figures["int2_swing"] = swing(ends[:up + 1], ends[up:])
