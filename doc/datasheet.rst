@@ -156,7 +156,7 @@ convert, N = 64              <= 0.5 mV    0.0128 mV       tt,      extracted    
                                                           ss_cold
 convert, N = 64              <= 0.5 mV    0.0128 mV       ff_hot   extracted    CI
 power                        <= 300 uW    116.1 uW        tt       extracted    CI
-offset, 30 samples           <= 4 mV      0.759 mV        tt       extracted    CI
+offset, 30 samples           <= 4 mV      1.033 mV        ff_hot   extracted    signoff sim
 noise256                     <= 15 uV     12.51 uV        ff_hot   extracted,   signoff sim
                                                                    estimate
 noise64                      <= 30 uV     21.86 uV        ff_hot   extracted,   signoff sim

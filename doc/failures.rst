@@ -219,7 +219,13 @@ was made. Figures name the bench that showed them.
    int2_loop pm_deg         80.75 to 79.49   89.27 to 73.39   68.77 to 79.41
    int2_loop cm_pm_deg      117.93 to 118.16 118.31 to 118.19 117.84 to 118.60
    int2_settle t_settle2_ns 216.25 to 220.25 239.75 to 275.75 199.25 to 175.25
+   int1_offset offset_mv    0.759 to 0.975   0.948            1.033
    ======================== ================ ================ ================
+
+   int1_offset gives the worst of 30 mismatch samples at each corner, and
+   its figure before is that of the previous landing's CI run, which held
+   the row at tt alone. The bias block's devices take mismatch draws of
+   their own, so no sample repeats an earlier one.
 
 2.15 Loop margin judged without the extracted loads
    int1_loop broke the loops of the OTA1 schematic with estimated loads of
@@ -229,7 +235,8 @@ was made. Figures name the bench that showed them.
    total capacitance of that net in build/layout/gincr_int1_sim.spice taken
    to ground. With the bias block of 2.14, loop1 at ff_hot falls from 64.75
    to 60.17 degrees, in the reset configuration during p1, which holds the
-   specification's 60 degrees by 0.17 degree.
+   specification's 60 degrees by 0.17 degree. The amplifier's inner nets
+   alone cost 2.1 degrees of it (62.27 degrees without them, ff_hot).
 
 2.16 Span error referred to the wrong cycle
    sample_span subtracted v1 of the cycle at -0.125 V (d = -1) as its zero
