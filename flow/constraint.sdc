@@ -8,7 +8,10 @@ current_design gincr_seq
 # ------------------------------------------------------------------------------
 set period 1000.0
 
-create_clock -name clkd -period $period [get_ports clkd]
+# clkd is high from about 530 ns after clk rises until the p1 side of the next
+# cycle, 477 to 483 ns over the corners (clkgen), so its high phase is taken
+# as 470 ns.
+create_clock -name clkd -period $period -waveform {0 470.0} [get_ports clkd]
 
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
