@@ -12,6 +12,11 @@ vst    stx   0     pulse(0 {vdd} 504.5n 1n 1n 29n 1000n)
 rst    stx   strobe 100
 cw_st  strobe 0    5f
 
+* One eighth of the quantizer's reset driver
+xrp    reset strobe vdd   vdd   sg13_lv_pmos w=0.25u l=0.13u ng=1
+xrn    reset strobe 0     0     sg13_lv_nmos w=2u    l=0.5u  ng=1
+cw_rs  reset 0     5f
+
 * ------------------------------------------------------------------------------
 * Trip-point search
 * ------------------------------------------------------------------------------
@@ -46,7 +51,7 @@ cth    th    0     2p
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-xdut   inp   inn   th    th    strobe out   vdd   0 gincr_comp
+xdut   inp   inn   th    th    reset  out   vdd   0 gincr_comp
 cw_out out   0     10f
 
 .control

@@ -9,17 +9,26 @@ xlad   vrefp_q vrefn_q th0p th0n th1p th1n th2p th2n th3p th3n
 +      th4p th4n th5p th5n th6p th6n th7p th7n vss gincr_ladder
 
 * ------------------------------------------------------------------------------
+* Reset driver
+* ------------------------------------------------------------------------------
+* One inverter drives the tails and pair resets of all eight comparators, so
+* they start and reset on the same edge. The long NMOS spreads the falling
+* edge, which turns the eight tails on.
+xrp    reset strobe vdd   vdd   sg13_lv_pmos w=2u    l=0.13u ng=1
+xrn    reset strobe vss   vss   sg13_lv_nmos w=16u   l=0.5u  ng=1
+
+* ------------------------------------------------------------------------------
 * Comparators, thresholds -3.5 to +3.5 g Delta
 * ------------------------------------------------------------------------------
-*      inp   inn   thp     thn     strobe out
-xc0    s0p   s0n   th0p    th0n    strobe cmp0 vdd vss gincr_comp
-xc1    s1p   s1n   th1p    th1n    strobe cmp1 vdd vss gincr_comp
-xc2    s2p   s2n   th2p    th2n    strobe cmp2 vdd vss gincr_comp
-xc3    s3p   s3n   th3p    th3n    strobe cmp3 vdd vss gincr_comp
-xc4    s4p   s4n   th4p    th4n    strobe cmp4 vdd vss gincr_comp
-xc5    s5p   s5n   th5p    th5n    strobe cmp5 vdd vss gincr_comp
-xc6    s6p   s6n   th6p    th6n    strobe cmp6 vdd vss gincr_comp
-xc7    s7p   s7n   th7p    th7n    strobe cmp7 vdd vss gincr_comp
+*      inp   inn   thp     thn     reset  out
+xc0    s0p   s0n   th0p    th0n    reset  cmp0 vdd vss gincr_comp
+xc1    s1p   s1n   th1p    th1n    reset  cmp1 vdd vss gincr_comp
+xc2    s2p   s2n   th2p    th2n    reset  cmp2 vdd vss gincr_comp
+xc3    s3p   s3n   th3p    th3n    reset  cmp3 vdd vss gincr_comp
+xc4    s4p   s4n   th4p    th4n    reset  cmp4 vdd vss gincr_comp
+xc5    s5p   s5n   th5p    th5n    reset  cmp5 vdd vss gincr_comp
+xc6    s6p   s6n   th6p    th6n    reset  cmp6 vdd vss gincr_comp
+xc7    s7p   s7n   th7p    th7n    reset  cmp7 vdd vss gincr_comp
 
 * ------------------------------------------------------------------------------
 * Signal nodes, one per comparator gate
@@ -66,5 +75,6 @@ xcs7n  s7n   vss   cap_cmim w=8.35u l=8.35u mm_ok=1
 * Wire loads
 * ------------------------------------------------------------------------------
 cw_strobe strobe 0 40f
+cw_reset  reset  0 40f
 
 .ends gincr_quant
