@@ -285,7 +285,124 @@ the fix and the covering run.
        88.36 dB at tt, ss_cold and ff_hot, so the stretch row holds with
        the flicker term in.
 
-3. Crossed corners
+3. Review of the model landing
+==============================
+
+The review of the model landing reran ``make speed`` on a quiet core,
+profiled the running converter, took a histogram of its time points and ran
+the same deck with looser tolerances. Its findings changed the simulation
+budget of the plan, which now judges the converter by its MOS evaluations a
+cycle. The table gives each finding with the fix and the covering run.
+``make speed`` runs the +0.3 V deck at tt for ten cycles after the
+integrator reset, and a burst is a window of the clock period in which the
+accepted time points come less than 50 ps apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 27 32
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - M1
+     - The converter cost 3.14 million MOS evaluations a cycle, so convert256
+       did not finish within its bound in CI.
+     - Serious
+     - The clock generator lets p1s fall with clkd from one ramp and ends
+       p2 and p2s in one gate (46 MOS, design failure 1.9). The comparator
+       is a preamplifier into a latch of two inverters, 21 MOS, with one
+       reset inverter shared by the eight in gincr_quant (design failure
+       3.21). Looser tolerances were tried and rejected (M4).
+     - ``make speed`` before (commit of the model landing): 569 MOS, 1290
+       accepted points a cycle, 26.8% rejected, 3.13 iterations a point,
+       3.14 million MOS evaluations, 8.73 s a cycle, nine bursts. With the
+       new clock generator: 563 MOS, 2.80 million. With the new comparator
+       as well: 533 MOS, 1182 points, 25.1% rejected, 3.09 iterations,
+       2.60 million MOS evaluations, 8.29 s a cycle beside about eight other
+       runs, eight bursts. The bar of 1.0 million is missed and listed in
+       signoff/pending (converter-speed). CI_CONVERT256
+   * - M2
+     - The model's SNDR filled the DC lobe and saw nothing below 3.8 Hz.
+     - Serious
+     - sndr_db fits a sine plus DC by least squares over 7,813 conversions
+       (2.0 s) and takes the residual as noise and distortion.
+     - tests/test_model.py: white noise of known rms, a tone with a known
+       harmonic, a drift inside the old DC lobe, a wrong frequency and
+       garbled inputs. The model bench gives 87.77, 88.14 and 87.14 dB at
+       tt, ss_cold and ff_hot (``signoff sim``), so row sndr holds and the
+       stretch row of 88 dB is missed at tt and ff_hot.
+   * - M3
+     - sample_span took the cycle at -0.125 V as its zero.
+     - Moderate
+     - vzero is read at the end of the 0 V cycle.
+     - Row span: 47.59 uV at ff, 1.08 V and 0 C (``signoff sim``, extracted,
+       with the bias of M4), against 50 uV.
+   * - M4
+     - The integrator benches biased their amplifiers with ideal sinks.
+     - Serious
+     - Every integrator bench instantiates gincr_bias and takes ib1, ib2
+       and vcmi from it (design failure 2.14).
+     - Rows settle, offset, noise256, noise64, span, loop1, loop1_cm, loop2
+       and loop2_cm at every corner, with the figures of design failure
+       2.14, and the model's parameters from the same decks.
+   * - M5
+     - loop1 was judged without the extracted loads.
+     - Moderate
+     - int1_loop breaks the loops in the amplifier's schematic and carries
+       the extracted capacitance of every net of the copy to ground
+       (design failure 2.15).
+     - Row loop1: 60.17 degrees at ff_hot in the reset configuration
+       during p1, against 60, and 67.76 and 73.70 degrees at tt and
+       ss_cold (``signoff sim``).
+   * - M6
+     - No run showed what an input beyond the span does.
+     - Minor
+     - The model clips each integrator at the swing of its block run and
+       converts +-0.45, +-0.5 and +-0.6 V and then 0.1 V at N = 64.
+     - The model bench at tt: +-7031 at +-0.45 V, +-7812 (full scale) at
+       +-0.5 and +-0.6 V, and 1562 at 0.1 V afterwards, the code of 0.1 V
+       (``signoff sim``, datasheet section 2).
+   * - M7
+     - The budget of 300 points a cycle had no measured way to reach it.
+     - Serious
+     - The plan's table gives the known levers apart from the bar.
+     - ``make speed`` prints the bursts. Eight remain at the settings of
+       the converter decks: p2 falling and p1 rising (151 and 123 points a
+       cycle), p1 falling (75), p1d falling with the strobe rising (94), the
+       comparators' decision (37), clkd rising with the strobe and p1s
+       falling (136), sel (44) and p2 rising (127). At reltol 1e-3 the
+       decision joins the strobe's burst and seven remain.
+   * - M8
+     - A convergence study at tt alone accepts settings that stop CI.
+     - Serious
+     - The converter decks keep reltol 1e-4, trtol 1 and a 20 ns step,
+       because every looser setting tried stopped (design failure 4.9).
+     - ``make study`` and ``make stops``, recorded in design failure 4.9.
+       convert64 at tt at the decks' settings gives codes -4687, 0 and
+       +4687 and 0.0128 mV. CI_CONVERTERS
+   * - M9
+     - The CPU goal and the 2-core claim did not hold.
+     - Serious
+     - None yet. At 2.60 million MOS evaluations a cycle a 2-core machine
+       cannot run CI within 120 minutes.
+     - CI_TIME
+   * - M10
+     - Seconds a cycle change with the machine's load.
+     - Moderate
+     - ``make speed`` prints the MOS evaluations a cycle, which do not.
+     - tests/test_speed.py checks the count and the bursts on time points
+       with known answers.
+   * - M11
+     - sel cannot share the clkd burst.
+     - Moderate
+     - sel keeps its own burst, 5 ns after clkd, and p1s falls with clkd.
+     - ``make speed``: the clkd burst at 528.5 ns and the sel burst at
+       533.8 ns, and clkgen at every corner (p1s falls 0.82 to 1.78 ns
+       after clkd rises).
+
+4. Crossed corners
 ==================
 
 Each block's shortest benches were run once outside CI, by ``make

@@ -84,11 +84,14 @@ was made. Figures name the bench that showed them.
 
 1.11 The stop deck still stops at the clkd rise, still open
    ``make stops`` runs the deck of 4.8 (benches/stops.py) at ff_hot on four
-   seeds for 300 cycles. The table gives where each seed ended with the
-   clock generator of 1.9.
+   seeds for 300 cycles. The deck has no XSPICE device, so ngspice kept its
+   trtol of 7 in these first runs, where the converter decks run at 1. The
+   table gives where each seed ended with the clock generator of 1.9 and
+   the comparator of 25 MOS, at reltol 1e-4 and a 20 ns step, and at
+   reltol 1e-3 and a 5 ns step.
 
    ====== ================================ ================================
-   Seed   Settings of the converter decks  reltol 1e-3 and a 5 ns step
+   Seed   trtol 7, reltol 1e-4, 20 ns      trtol 7, reltol 1e-3, 5 ns
    ====== ================================ ================================
    1      finished                         stopped at 103.524 us (524.0 ns)
    2      finished                         finished
@@ -99,14 +102,15 @@ was made. Figures name the bench that showed them.
    The times in parentheses are those within the clock cycle. Every stop
    came as the n30 ramp reached the threshold of its inverter, about 1 ns
    before clkd rises at ff_hot (524.1 ns in clkgen), with no node named or
-   a quantizer reference named. The looser settings are therefore not
-   used. The clock generator of 1.8 in the same deck stopped as well. With
-   the looser settings seeds 1 and 3 stopped at 51.520 and 92.520 us (519.9
-   and 519.8 ns), just before its clkd rise (522.1 ns at ff_hot), and with
-   the converter settings seed 3 stopped at 281.531 us (531.0 ns), as its
-   p1s fell. The clkd edge and the loads behind it (p1s, the strobe and the
-   quantizer) remain a stop site, and the removed p1s chain was a second
-   one. Seeds 2 and 4 were not run on the older block.
+   a quantizer reference named. The clock generator of 1.8 in the same deck
+   stopped as well. With the looser settings seeds 1 and 3 stopped at
+   51.520 and 92.520 us (519.9 and 519.8 ns), just before its clkd rise
+   (522.1 ns at ff_hot), and at trtol 7 and reltol 1e-4 seed 3 stopped at
+   281.531 us (531.0 ns), as its p1s fell. The clkd edge and the loads
+   behind it (p1s, the strobe and the quantizer) remain a stop site, and
+   the removed p1s chain was a second one. Seeds 2 and 4 were not run on
+   the older block. The settings of the converter decks now write trtol=1,
+   so the deck runs as they do (4.9).
 
 2. First integrator
 ===================

@@ -98,15 +98,16 @@ A code converts to volts as x = result Vref / (4 M), with M = (N-1)(N-2)/2, whic
 
 `signoff` (the project's sign-off command on the chip machine) is required, together with ngspice with d_cosim, Verilator, Icarus Verilog, Magic and OpenROAD-flow-scripts (found through `FLOW_HOME`). Only its last line `SIGNOFF PASS` means signed off.
 
-Convert -0.3, 0 and +0.3 V at the typical corner and N = 256, three ngspice processes side by side, with the first integrator extracted (over two hours of a core for each at 31 s a cycle, longer than the bench's bound in the configuration):
+Convert -0.3, 0 and +0.3 V on transistors at the typical corner and N = 64, three ngspice processes side by side, with the first integrator extracted (about 12 minutes on three cores), or at N = 256 (about 40 minutes):
 
     make convert
+    make convert N=256
 
-Run the tests, the covering block benches and the whole sign-off, as CI does (about 61 minutes on 8 cores):
+Run the tests, the covering block benches and the whole sign-off, as CI does:
 
     make ci
 
-`make speed` times ten cycles of the converter at tt and prints the seconds a cycle with the device count by block, and `make crossed` runs each block's shortest benches at the crossed corners.
+`make speed` simulates ten cycles of the converter at tt and prints the seconds a cycle, the MOS count by block, the accepted and rejected time points, the Newton iterations, the MOS evaluations a cycle and the bursts of time points within the clock period. `make study` converts at N = 64 and tt with the converter decks' simulator settings and with the reference settings side by side, and `make stops` runs the reduced deck of the clock generator, summing network, quantizer and bias for 300 cycles at ff_hot on four seeds. `make crossed` runs each block's shortest benches at the crossed corners.
 
 `make flow` takes the sequencer through the kit's stock OpenROAD flow into build/flow, times the routed layout at the slow and fast corners with a 5% derate, and prints the violations, the worst slacks, the power at typical and the clock-to-sel delay (about 11 minutes on 3 cores). `make model-plots` draws the datasheet's spectrum and INL plots from the model bench at tt.
 
