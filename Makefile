@@ -29,7 +29,7 @@ test: seq
 # ------------------------------------------------------------------------------
 # Block benches that no locked row reads, at the three corners
 # ------------------------------------------------------------------------------
-COVERING := quant int2_settle comp clkgen
+COVERING := quant int2_settle comp comp_hyst clkgen
 
 covering: seq netlist
 	@for bench in $(COVERING); do \

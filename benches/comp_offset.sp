@@ -14,7 +14,7 @@ cw_st  strobe 0    5f
 
 * One eighth of the quantizer's reset driver
 xrp    reset strobe vdd   vdd   sg13_lv_pmos w=0.25u l=0.13u ng=1
-xrn    reset strobe 0     0     sg13_lv_nmos w=2u    l=0.5u  ng=1
+xrn    reset strobe 0     0     sg13_lv_nmos w=0.5u  l=0.5u  ng=1
 cw_rs  reset 0     5f
 
 * ------------------------------------------------------------------------------

@@ -242,7 +242,7 @@ convert_typ has no figure in CI, because the converter costs 30.88 s of CPU
 a cycle at tt (``make speed``) against a budget of 8 s, so one N = 256
 conversion takes over two hours of a core. At trtol 7 the runs were 1.5
 times faster but stopped with a timestep too small once in about 25 to 250
-cycles (design failures 4.7 and 4.8). The comparator's offset is 3.7 mV
-sigma against about 2 mV, and the sequencer's power is 2.8 uW above its
-budget. The first two are listed with their attempts in ``signoff/pending``,
-and all three in the design failures.
+cycles (design failures 4.7 and 4.8). The comparator's offset is 2.99 mV
+sigma (comp_offset at tt, 30 samples) against about 2 mV, and the
+sequencer's power is 2.8 uW above its budget. The first two are listed with
+their attempts in ``signoff/pending``, and all three in the design failures.

@@ -318,8 +318,8 @@ they are. The table gives the worst figure of the six with its corner.
        gap was 1.33 ns at ss_cold_bcs, where the R C delays are short and the
        gates slow, so the p1 delay resistor was lengthened.
    * - comp
-     - decision on 1 mV in 9.36 ns (limit 10), 0.68 uW
-     - ss_cold_bcs, ff_hot_wcs
+     - decision on 1 mV in 5.52 ns (limit 10), 0.65 uW
+     - ss_70c_1v08, ff_hot_wcs
      - Nothing.
    * - int2_settle
      - 263.25 ns, 0.94% update error (1% in 350 ns)
@@ -340,13 +340,13 @@ they are. The table gives the worst figure of the six with its corner.
      - ss_0c_1v32, ss_cold_bcs
      - Nothing.
    * - quant
-     - thresholds within 0.15 Delta at ff_hot_wcs, within 0.05 Delta at the
-       other five
-     - ff_hot_wcs
-     - The outer threshold misses the aim of 0.1 Delta by one step of the
-       search. It is listed in signoff/pending, because the loop tolerates
-       scale errors of 0.7 to 1.4 and no row reads it.
+     - thresholds within 0.05 Delta
+     - all six
+     - With the comparator of 25 MOS the outer threshold lay 0.15 Delta from
+       its target at ff_hot_wcs, one step of the search beyond the aim of
+       0.1 Delta. The comparator of 21 MOS (design failure 3.21) meets it.
 
 The runs are those of ``make crossed`` (``signoff sim build/crossed/gincr.toml
 BENCH`` at the six corners) on the design of this landing, with the first
-integrator taken from its layout.
+integrator taken from its layout. The comp and quant rows come from the same
+runs of those two benches with the comparator of 21 MOS.

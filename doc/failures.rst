@@ -371,6 +371,62 @@ was made. Figures name the bench that showed them.
    11.54 us of the make speed deck at tt, in the way of 4.7, so it was not
    adopted before that stop is understood.
 
+3.21 Latch current of the two-stage comparator
+   The comparator of 3.20 pulled its latch nodes down through the latch NMOS
+   from the moment reset fell, against the injection PMOS, and drew about
+   100 uA for 5 ns in every decision (comp at tt), most of its 0.80 uW.
+   The latch nodes are now the outputs of two inverters driven by dp and dn,
+   with the latch NMOS stacked on the inverter NMOS, so no current flows
+   before dp and dn reach the NMOS threshold. The latch nodes start to fall
+   with dp and dn at 0.51 to 0.59 V (comp at the three corners), where the
+   input pairs are still saturated. The comparator has 21 MOS and draws
+   0.38 uW at tt (comp).
+
+3.22 Hysteresis of a StrongARM second stage
+   A second stage with lp and ln precharged by the strobe and discharged
+   through the latch NMOS and two NMOS gated by dp and dn decided in 4.9 ns
+   at ss_cold (comp), but lp and ln fell together by several hundred mV
+   before they parted. Both set PMOS of the output latch then conducted, and
+   the one whose drain was low lifted it and kicked its own gate through the
+   gate-drain capacitance. The trip points after a high and after a low
+   decision then differed by 2.2 mV at ss_cold (comp_hyst, added for this).
+   Set PMOS of 0.15 um changed nothing, and set PMOS with their sources on
+   the other latch node or on cs let the high output discharge into that
+   node, so the latch never set. The latch of 3.21 holds lp and ln at vdd
+   until dp and dn pass its inverter threshold, and the trip points differ
+   by at most 0.18 mV (comp_hyst at the three corners), against 0.31 mV at
+   ff_hot for the comparator of 25 MOS. The search resolves 0.06 mV.
+
+3.23 Wider input devices moved the outer thresholds at ff_hot
+   With input devices of 12 or 16 um instead of 9.6 um, the outer thresholds
+   sat at -3.65 and +3.65 Delta at ff_hot (quant), 0.15 Delta from their
+   targets, with every latch sizing of the 3.20 comparator that was tried,
+   while 9.6 um gave 0.05 Delta. The cause was not measured. The strobe kick
+   grows with the device area and differs between gates at different
+   levels, which is the likely one. The input devices stay at 9.6 um, which
+   alone give about 2 mV sigma, so the comparator gives 2.99 mV sigma
+   (comp_offset at tt, 30 samples) and 2.38 mV over 100 samples, against
+   3.7 and 3.11 mV for the comparator of 25 MOS. This is still above the
+   aim of about 2 mV.
+
+3.24 Timestep too small in quant at a strobe rising edge, still open
+   With the comparator of 3.21, quant with 30 samples at tt stops in 2 runs
+   (samples 4 and 15), both at 30.9045 us, the instant the strobe starts to
+   rise, against 9 runs with the comparator of 25 MOS. A sizing with 3 fF on
+   lp and ln and 2 fF on xp and xn stopped in 5 runs at the same instant,
+   and one of them was rerun with every comparator node saved. Its last
+   accepted point lies 48 ns before the edge, every node is within the rails
+   and the comparators sit in reset, so the step that fails is the first one
+   of the edge. That run stops the same way with rshunt of 1 Tohm or an
+   abstol of 1 pA. With the reset driver's NMOS 16 um wide instead of 4 um,
+   1 run of 30 stopped, and comp_offset stopped during a decision, with the
+   input within 0.06 mV of the trip point, in 2 of 100 runs with mismatch on
+   the input pairs alone. The final sizing stops in none of those 100 runs
+   and in none of 130 with full mismatch. The worst threshold errors of the
+   28 quant runs that finished lie between 0.25 and 0.75 Delta (median
+   0.45 Delta), against the same range (median 0.55 Delta) for the 21 runs
+   that finished with the comparator of 25 MOS.
+
 4. Integration
 ==============
 

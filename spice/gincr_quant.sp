@@ -12,10 +12,11 @@ xlad   vrefp_q vrefn_q th0p th0n th1p th1n th2p th2n th3p th3n
 * Reset driver
 * ------------------------------------------------------------------------------
 * One inverter drives the tails and pair resets of all eight comparators, so
-* they start and reset on the same edge. The long NMOS spreads the falling
-* edge, which turns the eight tails on.
+* they start and reset on the same edge. reset falls in 0.3 ns (quant at the
+* three corners). With a 16 um NMOS, more mismatch runs of quant and
+* comp_offset stopped with a timestep too small (design failure 3.24).
 xrp    reset strobe vdd   vdd   sg13_lv_pmos w=2u    l=0.13u ng=1
-xrn    reset strobe vss   vss   sg13_lv_nmos w=16u   l=0.5u  ng=1
+xrn    reset strobe vss   vss   sg13_lv_nmos w=4u    l=0.5u  ng=1
 
 * ------------------------------------------------------------------------------
 * Comparators, thresholds -3.5 to +3.5 g Delta
