@@ -696,6 +696,47 @@ was made. Figures name the bench that showed them.
    3.13 iterations a point, beside five other runs). The block benches
    keep the settings of the configuration, which never set trtol.
 
+4.9 Looser tolerances stop the converter at the clkd rise, still open
+   The convergence study tried reltol 1e-3 in the converter decks, with
+   trtol 1 written out so that the stop deck (benches/stops.py, which has
+   no XSPICE device) runs as the converter decks do. Every candidate
+   stopped with a timestep too small as clkd rose, with no node named or a
+   reference node named:
+
+   - With the clock generator of 1.9 and the comparator of 25 MOS, reltol
+     1e-3 and a 20 ns step stopped stop-deck seed 1 at 76.521 us (521 ns
+     into the cycle, ff_hot) and the 0 V run of convert64 at tt at
+     38.526 us (526 ns).
+   - The same convert64 deck with the summing bootstraps' wiring
+     capacitance tripled stopped at 43.526 us, and with the summing input
+     switches driven by p1s directly (no bootstrap, a diagnostic only) at
+     34.528 us, so the bootstraps are not the cause. With a 2 ns step it
+     ran through 60 us.
+   - With the comparator of 3.21 (its reset driver's NMOS then 16 um) as
+     well, reltol 1e-3 and a 2 ns step
+     stopped stop-deck seeds 2, 3 and 4 at 22.522, 102.522 and 246.522 us
+     (522 ns) and the 0 V run of convert64 at tt at 3.527 us (527 ns, in
+     the reset cycles).
+   - The stop-deck seed that stops at 22.522 us ran through 30 us when
+     either the quantizer's strobe or the summing network's p1s came from
+     an ideal pulse 10 to 15 ns later than clkd (diagnostics only). Those
+     sources add breakpoints of their own, so the runs separate neither
+     load from the other.
+
+   ngspice's OSDI interface (osdiload.c, read in ngspice's public source)
+   evaluates the devices at the previous Newton solution with no predictor,
+   and PSP has no voltage limiting. A step that reaches into the clkd
+   cascade can then leave an iterate that overflows, after which no smaller
+   step recovers. This is still the working explanation of 4.7, not a
+   traced one. The converter decks keep reltol 1e-4, trtol 1 and a 20 ns
+   step. Under them, on the same design, convert64 gives codes of
+   -4687, 0 and +4687 at tt (0.0128 mV, 116.4 uW, ``make study``) and
+   converts at ss_cold and ff_hot (0.077 and 0.051 mV, ``signoff sim``),
+   and all four seeds of ``make stops STOPS_SETTINGS=reference`` run the
+   300 cycles at ff_hot with no stop. The cost of the looser settings was
+   1.55 to 1.85 million MOS evaluations a cycle (``make speed``), against
+   2.56 million at the settings kept.
+
 5. Simulation time
 ==================
 
