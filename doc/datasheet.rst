@@ -121,19 +121,20 @@ Conversion rate                 15.6 kS/s      3.906 kS/s
 LSB                             64.0 uV        3.86 uV
 Full scale                      +-7812         +-129540
 Input noise, estimate (ff_hot)  21.86 uV rms   12.51 uV rms
-Model noise at 0 V (tt)         not run        10.46 uV rms
-Transistor power (tt)           116.1 uW       not run
+Model noise at 0 V (tt)         not run        10.37 uV rms
+Transistor power (tt)           116.2 uW       116.2 uW
 Sequencer power (flow, typ)     22.8 uW        22.8 uW
 =============================== ============== ==============
 
-The transistor power is that of convert64 at 1.2 V and 27 C in CI, without
+The transistor power is that of convert64 and convert256 at 1.2 V and 27 C
+in CI, without
 the reference and ladder currents. ngspice sees no current in the
 sequencer, whose power comes from the flow. The flow bench simulates the
 routed netlist with the flow's typical delays inside the real-number model
 over 18 conversions in both modes and reads the activity back into OpenSTA
 (22.8 uW, glitches included). With cmp toggling at half the clock rate and
 the activity propagated by OpenSTA instead, it gives 29.5 uW. The total of
-138.9 uW meets the limit of 300 uW. The sequencer is 2.8 uW above the 20 uW
+139.0 uW meets the limit of 300 uW. The sequencer is 2.8 uW above the 20 uW
 that the architecture allows for the logic (design failure 8.1).
 
 5. Performance
@@ -149,57 +150,53 @@ vcmi from gincr_bias. The loop benches break the loops in the amplifier's
 schematic and load each of its nets with the capacitance that the
 extraction gives that net.
 
-============================ ============ =============== ======== ============ =============
+============================ ============ =============== ======== ============ ====
 Row                          Limit        Figure          Corner   Source       Run
-============================ ============ =============== ======== ============ =============
-convert_typ, N = 256         <= 0.5 mV    no figure, the  tt       extracted    CI
-                                          run stops
-convert, N = 64              <= 0.5 mV    0.0128 mV       tt,      extracted    CI
-                                                          ss_cold
-convert, N = 64              <= 0.5 mV    0.0128 mV       ff_hot   extracted    CI
-power                        <= 300 uW    116.1 uW        tt       extracted    CI
-offset, 30 samples           <= 4 mV      1.033 mV        ff_hot   extracted    signoff sim
-noise256                     <= 15 uV     12.51 uV        ff_hot   extracted,   signoff sim
+============================ ============ =============== ======== ============ ====
+convert_typ, N = 256         <= 0.5 mV    0.0193 mV       tt       extracted    CI
+convert, N = 64              <= 0.5 mV    0.0768 mV       ss_cold  extracted    CI
+power                        <= 300 uW    116.2 uW        tt       extracted    CI
+offset, 30 samples           <= 4 mV      0.975 mV        tt       extracted    CI
+noise256                     <= 15 uV     12.51 uV        ff_hot   extracted,   CI
                                                                    estimate
-noise64                      <= 30 uV     21.86 uV        ff_hot   extracted,   signoff sim
+noise64                      <= 30 uV     21.86 uV        ff_hot   extracted,   CI
                                                                    estimate
-settle, 0.1% of a DAC step   <= 350 ns    283.0 ns        ss_cold  extracted    signoff sim
-span at 1.08 V and 0 C       <= 50 uV     47.59 uV        ff       extracted    signoff sim
-loop1                        >= 60 deg    60.17 deg       ff_hot   schematic,   signoff sim
+settle, 0.1% of a DAC step   <= 350 ns    283.0 ns        ss_cold  extracted    CI
+span at 1.08 V and 0 C       <= 50 uV     47.59 uV        ff       extracted    CI
+loop1                        >= 60 deg    60.17 deg       ff_hot   schematic,   CI
                                                                    extracted
                                                                    loads
-loop1_cm                     >= 45 deg    97.56 deg       ss_cold  schematic,   signoff sim
+loop1_cm                     >= 45 deg    97.56 deg       ss_cold  schematic,   CI
                                                                    extracted
                                                                    loads
-loop2                        >= 60 deg    73.39 deg       ss_cold  schematic    signoff sim
-loop2_cm                     >= 45 deg    118.2 deg       tt       schematic    signoff sim
+loop2                        >= 60 deg    73.39 deg       ss_cold  schematic    CI
+loop2_cm                     >= 45 deg    118.2 deg       tt       schematic    CI
 startup                      <= 10 us     3.85 us         ss_cold  schematic    CI
-sndr, N = 256                >= 80 dB     87.14 dB        ff_hot   model        signoff sim
-inl, N = 256                 <= 30 uV     2.07 uV         tt       model        signoff sim
-agree, N = 64                <= 0.3 mV    0.064 mV        ss_cold, model and    CI
-                                                          ff_hot   transistors
-logic                        0            0               none     model, RTL   signoff sim
-logic_checked                >= 1000      1147            none     model, RTL   signoff sim
-logic_reset                  0            0               none     RTL          signoff sim
-flow_violations              0            0               none     flow         signoff sim
-setup_slack, 5% derate       >= 0 ns      16.83 ns        slow     flow         signoff sim
-hold_slack, 5% derate        >= 0 ns      0.104 ns        fast     flow         signoff sim
-noise256_stretch             <= 10 uV     12.51 uV,       ff_hot   extracted,   signoff sim
+sndr, N = 256                >= 80 dB     87.15 dB        ff_hot   model        CI
+inl, N = 256                 <= 30 uV     2.01 uV         ff_hot   model        CI
+agree, N = 64                <= 0.3 mV    0.128 mV        ff_hot   model and    CI
+                                                                   transistors
+logic                        0            0               none     model, RTL   CI
+logic_checked                >= 1000      1147            none     model, RTL   CI
+logic_reset                  0            0               none     RTL          CI
+flow_violations              0            0               none     flow         CI
+setup_slack, 5% derate       >= 0 ns      16.78 ns        slow     flow         CI
+hold_slack, 5% derate        >= 0 ns      0.108 ns        fast     flow         CI
+noise256_stretch             <= 10 uV     12.51 uV,       ff_hot   extracted,   CI
                                           missed                   estimate
-sndr_stretch                 >= 88 dB     87.14 dB,       ff_hot   model        signoff sim
+sndr_stretch                 >= 88 dB     87.15 dB,       ff_hot   model        CI
                                           missed
-============================ ============ =============== ======== ============ =============
+============================ ============ =============== ======== ============ ====
 
-The transistor figures in CI come from the run of the previous landing,
-whose circuits and block benches this landing keeps. The converter decks
-now keep ngspice's trtol of 1, under which their runs no longer stop
-(design failure 4.8). In the CI run of this landing (commit 3beffce)
-convert64 gives -4687, 0 and +4687 at every corner and 116.1 uW at tt, as
-before, and the model's codes differ by at most one LSB (0 mV at tt,
-0.064 mV at ss_cold and ff_hot). convert_typ has
-no figure, because one N = 256 conversion takes over two hours of a core
-at trtol 1, longer than its bound in CI. It is listed in
-``signoff/pending``.
+Every figure comes from one CI run on a clean clone of commit 19b1c83, which
+holds the circuits, benches and simulator settings of this landing (77
+minutes on 8 cores). convert256 gives codes of -77726, 3 and +77729 at tt
+and 116.2 uW. convert64 gives -4687, 0 and +4687 at tt, -4687, 0 and +4686
+at ss_cold and -4688, 0 and +4688 at ff_hot (0.0128, 0.0768 and 0.0512 mV),
+and the model's codes differ by at most two LSB (0, 0.064 and 0.128 mV).
+The converter decks run at reltol 1e-4, trtol 1 and a 20 ns step, since
+looser settings stopped the simulation at the clkd edge (design failure
+4.9).
 
 The model's figures take their parameters from block runs at the same
 corner: the first and second integrators' transients (gain, leakage,
@@ -224,13 +221,13 @@ selection of the first p elements.
 =========== ============ ==================
 Corner      Smart-DEM    Fixed selection
 =========== ============ ==================
-tt          2.07 uV      245.5 uV
+tt          1.95 uV      243.1 uV
 ss_cold     1.98 uV      233.2 uV
-ff_hot      1.97 uV      300.7 uV
+ff_hot      2.01 uV      299.0 uV
 =========== ============ ==================
 
-The figures come from the model bench (``signoff sim signoff/gincr.toml
-model``) at each corner. The plots below are from its run at tt, drawn by
+The figures come from the model bench at each corner in the CI run of
+section 5. The plots below are from its run at tt, drawn by
 ``make model-plots`` with doc/model_plots.py.
 
 .. image:: model_inl.png
@@ -238,8 +235,8 @@ model``) at each corner. The plots below are from its run at tt, drawn by
 .. image:: model_spectrum.png
 
 The largest residue over a sweep of 161 DC levels at N = 64 with comparator
-offsets of 3.7 mV sigma is 60.0 uV at tt, 61.1 uV at ss_cold and 65.7 uV at
-ff_hot, against the
+offsets of 3.7 mV sigma is 66.0 uV at tt, 61.1 uV at ss_cold and 68.3 uV at
+ff_hot (model bench, CI), against the
 60 uV that the accuracy budget holds for each of the two residues that the
 conversion rows subtract (design failure 7.3).
 
@@ -250,7 +247,7 @@ The drawn first integrator measures 112,877 um2 (``signoff run
 signoff/gincr_int1.toml`` in CI). Its devices alone take 15,913 um2, so the
 drawn block is 7.1 times its device area, most of it the ring of dummy
 capacitors and the spacing of the common-centroid array. The undrawn analog
-blocks hold 25,586 um2 of devices (doc/area_estimate.py on the schematics).
+blocks hold 25,721 um2 of devices (doc/area_estimate.py on the schematics).
 The table gives the estimate for each block at the same ratio.
 
 ================= ============= ================
@@ -259,7 +256,7 @@ Block             Devices       Estimate
 gincr_int1        15,913 um2    112,877 um2 drawn
 gincr_int2        2,820 um2     20,000 um2
 gincr_sum         2,425 um2     17,200 um2
-gincr_quant       14,587 um2    103,500 um2
+gincr_quant       14,722 um2    104,500 um2
 gincr_clkgen      1,125 um2     8,000 um2
 gincr_bias        4,629 um2     32,800 um2
 sequencer         31,899 um2    101,200 um2 die
@@ -273,11 +270,13 @@ square (the flow bench in CI).
 8. Open items
 =============
 
-convert_typ has no figure in CI, because the converter costs 30.88 s of CPU
-a cycle at tt (``make speed``) against a budget of 8 s, so one N = 256
-conversion takes over two hours of a core. At trtol 7 the runs were 1.5
-times faster but stopped with a timestep too small once in about 25 to 250
-cycles (design failures 4.7 and 4.8). The comparator's offset is 2.99 mV
-sigma (comp_offset at tt, 30 samples) against about 2 mV, and the
-sequencer's power is 2.8 uW above its budget. The first two are listed with
-their attempts in ``signoff/pending``, and all three in the design failures.
+The converter costs 2.56 million MOS evaluations a cycle at tt (``make
+speed``) against the plan's bar of 1.0 million, so CI takes 77 minutes on 8
+cores and cannot run on a 2-core machine within its time. Looser simulator
+settings cut the cost by up to 1.65 times but stopped the simulation at the
+clkd edge (design failure 4.9). The comparator's offset is 2.99 mV sigma
+(comp_offset at tt, 30 samples) against about 2 mV, the second
+integrator's input common mode drifts to 23.5 mV below vcmi by cycle 3 at
+ss_cold (convert64 in CI), and the sequencer's power is 2.8 uW above its
+budget. The first three are listed with their attempts in
+``signoff/pending``, and all four in the design failures.

@@ -319,10 +319,13 @@ accepted time points come less than 50 ps apart.
        accepted points a cycle, 26.8% rejected, 3.13 iterations a point,
        3.14 million MOS evaluations, 8.73 s a cycle, nine bursts. With the
        new clock generator: 563 MOS, 2.80 million. With the new comparator
-       as well: 533 MOS, 1182 points, 25.1% rejected, 3.09 iterations,
-       2.60 million MOS evaluations, 8.29 s a cycle beside about eight other
-       runs, eight bursts. The bar of 1.0 million is missed and listed in
-       signoff/pending (converter-speed). CI_CONVERT256
+       as well: 533 MOS, 1165 points, 25.2% rejected, 3.09 iterations,
+       2.56 million MOS evaluations, 7.44 s a cycle beside four other runs,
+       eight bursts. The bar of 1.0 million is missed and listed in
+       signoff/pending (converter-speed). In CI on a clean clone of commit
+       19b1c83, convert256 at tt gave -77726, 3 and +77729, 0.0193 mV
+       against 0.5 mV, in 54.6 minutes, so row convert_typ is met, and its
+       bound is now 70 minutes.
    * - M2
      - The model's SNDR filled the DC lobe and saw nothing below 3.8 Hz.
      - Serious
@@ -369,10 +372,10 @@ accepted time points come less than 50 ps apart.
      - Serious
      - The plan's table gives the known levers apart from the bar.
      - ``make speed`` prints the bursts. Eight remain at the settings of
-       the converter decks: p2 falling and p1 rising (151 and 123 points a
-       cycle), p1 falling (75), p1d falling with the strobe rising (94), the
+       the converter decks: p2 falling and p1 rising (152 and 123 points a
+       cycle), p1 falling (74), p1d falling with the strobe rising (91), the
        comparators' decision (37), clkd rising with the strobe and p1s
-       falling (136), sel (44) and p2 rising (127). At reltol 1e-3 the
+       falling (119), sel (45) and p2 rising (127). At reltol 1e-3 the
        decision joins the strobe's burst and seven remain.
    * - M8
      - A convergence study at tt alone accepts settings that stop CI.
@@ -381,13 +384,17 @@ accepted time points come less than 50 ps apart.
        because every looser setting tried stopped (design failure 4.9).
      - ``make study`` and ``make stops``, recorded in design failure 4.9.
        convert64 at tt at the decks' settings gives codes -4687, 0 and
-       +4687 and 0.0128 mV. CI_CONVERTERS
+       +4687 and 0.0128 mV at both settings, and all four seeds of the
+       stop deck run 300 cycles at ff_hot with no stop. Every converter run
+       of the CI run of M1 finished with no stop: convert256 at tt and
+       convert64 at tt, ss_cold and ff_hot (0.0128, 0.0768 and 0.0512 mV).
    * - M9
      - The CPU goal and the 2-core claim did not hold.
      - Serious
      - None yet. At 2.60 million MOS evaluations a cycle a 2-core machine
        cannot run CI within 120 minutes.
-     - CI_TIME
+     - CI on a clean clone of commit 19b1c83 took 77 min 5 s on 8 cores and
+       343 minutes of CPU (user plus system of ``time bash .ci/run``).
    * - M10
      - Seconds a cycle change with the machine's load.
      - Moderate

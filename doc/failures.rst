@@ -737,6 +737,17 @@ was made. Figures name the bench that showed them.
    1.55 to 1.85 million MOS evaluations a cycle (``make speed``), against
    2.56 million at the settings kept.
 
+4.10 Second integrator's input common mode drifts after the reset, still open
+   convert64 at ss_cold in CI gives OTA2's input common mode at 19, 21 and
+   23.5 mV below vcmi at the end of phase 2 of cycles 1, 2 and 3, outside
+   the window of +-20 mV that the covering run of R1 sets, against 14.7 mV
+   before the clock generator of 1.9 (previous landing's CI). The tail keeps
+   0.327 V and the conversion at ss_cold is within 0.077 mV. The virtual
+   ground of int2 holds only capacitors once int_rst falls, so its common
+   mode follows the charge that its p2 switches inject at each edge, and
+   the edges of p1 and p2 moved with the new clock generator. The cause is
+   not traced, and the row stands in signoff/pending.
+
 5. Simulation time
 ==================
 
@@ -806,6 +817,18 @@ was made. Figures name the bench that showed them.
    170.4 ns on it against 168.4 ns on Magic's netlist. make speed at tt then
    gives 20.78 s a cycle with 569 MOS, beside one other converter run, so
    neither change brings the cost near 8 s.
+
+5.6 MOS evaluations a cycle above the bar, still open
+   ``make speed`` at tt gives 3.14 million MOS evaluations a cycle on the
+   model landing's converter (569 MOS, 1290 accepted points, 3.13
+   iterations a point, nine bursts), 2.80 million with the clock generator
+   of 1.9 and 2.56 million with the comparator of 3.21 as well (533 MOS,
+   1165 points, 3.09 iterations, eight bursts), against the plan's bar of
+   1.0 million. The bursts of p2 falling, p1 rising, the clkd rise and p2
+   rising hold 119 to 152 points a cycle each, and the drawn first
+   integrator keeps 221 of the 533 MOS. convert256 then takes 54.6 minutes
+   in CI, within its bound, so row convert_typ is met, and CI takes 77
+   minutes on 8 cores.
 
 6. Layout
 =========

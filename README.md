@@ -26,34 +26,34 @@ The table below follows the datasheet (doc/datasheet.rst), which gives the timin
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| convert_typ, N = 256 error at +-0.3 V | at most 0.5 mV | no figure, one conversion takes over two hours of a core (design failure 4.8) | tt | extracted | CI |
-| convert, N = 64 error at +-0.3 V | at most 0.5 mV | 0.0128 mV at every corner | all | extracted | CI |
-| power at 1.2 V, 27 C | at most 300 uW | 116.1 uW | tt | extracted | CI |
-| offset, 30 mismatch samples | at most 4 mV | 0.759 mV (worst sample), transistor and capacitor mismatch | tt | extracted | CI |
-| noise256 | at most 15 uV | 12.53 uV | ff_hot (worst) | extracted, estimate | CI |
-| noise64 | at most 30 uV | 21.89 uV | ff_hot (worst) | extracted, estimate | CI |
-| settle, 0.1% of a full DAC step | at most 350 ns | 261.5 ns | ss_cold (worst) | extracted | CI |
-| span, sampled-voltage error at 1.08 V, 0 C | at most 50 uV | 40.85 uV | ff process (worst) | extracted | CI |
-| loop1, OTA1 phase margin | at least 60 deg | 64.75 deg | ff_hot (worst) | OTA1 schematic | CI |
-| loop1_cm, OTA1 common-mode phase margin | at least 45 deg | 94.81 deg | ss_cold (worst) | OTA1 schematic | CI |
-| loop2, OTA2 phase margin | at least 60 deg | 68.77 deg | ff_hot (worst) | schematic | CI |
-| loop2_cm, OTA2 common-mode phase margin | at least 45 deg | 117.8 deg | ff_hot (worst) | schematic | CI |
+| convert_typ, N = 256 error at +-0.3 V | at most 0.5 mV | 0.0193 mV (codes -77726, 3 and +77729) | tt | extracted | CI |
+| convert, N = 64 error at +-0.3 V | at most 0.5 mV | 0.0768 mV (0.0128 at tt, 0.0512 at ff_hot) | ss_cold (worst) | extracted | CI |
+| power at 1.2 V, 27 C | at most 300 uW | 116.2 uW | tt | extracted | CI |
+| offset, 30 mismatch samples | at most 4 mV | 0.975 mV (worst sample), transistor and capacitor mismatch | tt | extracted | CI |
+| noise256 | at most 15 uV | 12.51 uV | ff_hot (worst) | extracted, estimate | CI |
+| noise64 | at most 30 uV | 21.86 uV | ff_hot (worst) | extracted, estimate | CI |
+| settle, 0.1% of a full DAC step | at most 350 ns | 283.0 ns | ss_cold (worst) | extracted | CI |
+| span, sampled-voltage error at 1.08 V, 0 C | at most 50 uV | 47.59 uV | ff process (worst) | extracted | CI |
+| loop1, OTA1 phase margin | at least 60 deg | 60.17 deg | ff_hot (worst) | OTA1 schematic with the extracted net loads | CI |
+| loop1_cm, OTA1 common-mode phase margin | at least 45 deg | 97.56 deg | ss_cold (worst) | OTA1 schematic with the extracted net loads | CI |
+| loop2, OTA2 phase margin | at least 60 deg | 73.39 deg | ss_cold (worst) | schematic | CI |
+| loop2_cm, OTA2 common-mode phase margin | at least 45 deg | 118.2 deg | tt (worst) | schematic | CI |
 | startup, bias after a supply ramp | at most 10 us | 3.85 us | ss_cold (worst) | schematic | CI |
-| sndr, N = 256, 0.2% element mismatch, noise on | at least 80 dB | 88.36 dB | ff_hot (worst) | model | signoff sim |
-| inl, N = 256, 0.2% element mismatch, Smart-DEM | at most 30 uV | 2.10 uV | ss_cold (worst) | model | signoff sim |
-| agree, model against transistors at N = 64 | at most 0.3 mV | 0.064 mV (0 mV at tt) | ss_cold, ff_hot | model and extracted | CI |
-| logic, mismatches against the ideal Smart-DEM and double accumulator | 0 | 0 | no corner | model and RTL in Icarus | signoff sim |
-| logic_checked, conversion codes checked | at least 1000 | 1147 | no corner | model and RTL in Icarus | signoff sim |
-| logic_reset, unknown output bits after reset | 0 | 0 | no corner | RTL in Icarus | signoff sim |
-| flow_violations | 0 | 0 | no corner | flow | signoff sim |
-| setup_slack, 5% derate | at least 0 ns | 16.83 ns | slow | flow | signoff sim |
-| hold_slack, 5% derate | at least 0 ns | 0.104 ns | fast | flow | signoff sim |
-| logic_power (stretch, no limit) | | 22.8 uW, from a simulation of the routed netlist | typical | flow | signoff sim |
-| total_power_uw (goal) | at most 300 uW | 138.9 uW | tt and typical | extracted and flow | CI and signoff sim |
-| noise256_stretch | at most 10 uV | 12.53 uV, missed | ff_hot | extracted, estimate | CI |
-| sndr_stretch | at least 88 dB | 88.36 dB | ff_hot | model | signoff sim |
+| sndr, N = 256, 0.2% element mismatch, noise on | at least 80 dB | 87.15 dB | ff_hot (worst) | model | CI |
+| inl, N = 256, 0.2% element mismatch, Smart-DEM | at most 30 uV | 2.01 uV | ff_hot (worst) | model | CI |
+| agree, model against transistors at N = 64 | at most 0.3 mV | 0.128 mV (0 mV at tt, 0.064 mV at ss_cold) | ff_hot | model and extracted | CI |
+| logic, mismatches against the ideal Smart-DEM and double accumulator | 0 | 0 | no corner | model and RTL in Icarus | CI |
+| logic_checked, conversion codes checked | at least 1000 | 1147 | no corner | model and RTL in Icarus | CI |
+| logic_reset, unknown output bits after reset | 0 | 0 | no corner | RTL in Icarus | CI |
+| flow_violations | 0 | 0 | no corner | flow | CI |
+| setup_slack, 5% derate | at least 0 ns | 16.78 ns | slow | flow | CI |
+| hold_slack, 5% derate | at least 0 ns | 0.108 ns | fast | flow | CI |
+| logic_power (stretch, no limit) | | 22.8 uW, from a simulation of the routed netlist | typical | flow | CI |
+| total_power_uw (goal) | at most 300 uW | 139.0 uW | tt and typical | extracted and flow | CI |
+| noise256_stretch | at most 10 uV | 12.51 uV, missed | ff_hot | extracted, estimate | CI |
+| sndr_stretch | at least 88 dB | 87.15 dB, missed at tt and ff_hot | ff_hot | model | CI |
 
-"CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone of the previous landing, whose circuits, benches and simulator settings this landing keeps (60 min 35 s on 8 cores). "signoff sim" is `signoff sim signoff/gincr.toml BENCH` alone at each corner on this landing's commit. The converter decks now keep ngspice's trtol of 1, under which convert64 converted at every corner in the CI run of this landing (commit 3beffce, 70 min 19 s on 8 cores, SIGNOFF OPEN with 21 of 22 rows met, the goal met at 138.92 uW and all three faults caught), with the same codes and power as before and the model difference at every corner (design failure 4.8). The other transistor figures are those of the previous landing's CI run, whose circuits and block benches this landing keeps. The drawn first integrator is also signed off on its own by `signoff run signoff/gincr_int1.toml` (kind analog), which gave SIGNOFF PASS in the same CI run: no DRC error, an LVS match, settling of at most 256.9 ns on Magic's extraction, 112,877 um2, and the planted layout fault caught. Block figures outside the locked rows, such as the quantizer thresholds and the comparator's decision time, are printed by `make covering`. The crossed corners of `make crossed` are recorded in the design review.
+"CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone of commit 19b1c83 with the locked limits beside it, which has the circuits, benches and simulator settings of this landing. It took 77 min 5 s on 8 cores and 343 minutes of CPU (user plus system of `time bash .ci/run`), of which convert256 took 54.6 minutes and the three planted faults 22 minutes. Every row was met and all three faults were caught. Its only failure was the pending row of convert_typ, which had nothing left under it and is removed. After that run the bound of convert256 went from 90 to 70 minutes, 28% over its time there. The drawn first integrator is also signed off on its own by `signoff run signoff/gincr_int1.toml` (kind analog), which gave SIGNOFF PASS in the same run: no DRC error, an LVS match, settling of at most 287.9 ns on Magic's extraction, 112,877 um2, and the planted layout fault caught. Block figures outside the locked rows, such as the quantizer thresholds, the comparator's decision time and its hysteresis, are printed by `make covering`. The crossed corners of `make crossed` are recorded in the design review.
 
 The layout of the first integrator, drawn by `make layout` and pictured by `make layout-png`, is shown below.
 
@@ -98,7 +98,7 @@ A code converts to volts as x = result Vref / (4 M), with M = (N-1)(N-2)/2, whic
 
 `signoff` (the project's sign-off command on the chip machine) is required, together with ngspice with d_cosim, Verilator, Icarus Verilog, Magic and OpenROAD-flow-scripts (found through `FLOW_HOME`). Only its last line `SIGNOFF PASS` means signed off.
 
-Convert -0.3, 0 and +0.3 V on transistors at the typical corner and N = 64, three ngspice processes side by side, with the first integrator extracted (about 12 minutes on three cores), or at N = 256 (about 40 minutes):
+Convert -0.3, 0 and +0.3 V on transistors at the typical corner and N = 64, three ngspice processes side by side, with the first integrator extracted (11.6 minutes in `make study` on three cores beside other runs), or at N = 256 (54.6 minutes in CI):
 
     make convert
     make convert N=256
