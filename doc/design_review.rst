@@ -36,11 +36,11 @@ that printed it. Figures come from the schematic with estimated wire loads.
        (``ota1_cm_mv``, ``ota2_cm_mv``) and the tail Vsd (``ota1_vsd_min_v``,
        ``ota2_vsd_min_v``) in phase 2 of the reset cycle and cycles 1 to 3,
        at every corner. In CI (first integrator extracted) they are
-       +2.1 mV and -7.5 mV with tail Vsd of at least 0.483 V and 0.492 V at
-       tt, and +13.3 mV and -14.7 mV with 0.320 V and 0.322 V at ss_cold. At
-       ff_hot the -0.3 V run stops before it prints (design failure 4.7);
-       the CI run of the previous landing gave -10.7 mV and +1.7 mV with
-       0.647 V and 0.665 V there.
+       +6.1 mV and -4.1 mV with tail Vsd of at least 0.484 V and 0.497 V at
+       tt, -6.5 mV and +5.5 mV with 0.649 V and 0.667 V at ff_hot, and
+       +15.7 mV and -23.5 mV with 0.323 V and 0.327 V at ss_cold. OTA2's
+       -23.5 mV at ss_cold lies outside the window of +-20 mV (design
+       failure 4.10, signoff/pending).
    * - R2
      - Settling budgeted at typical with no margin takes 426 ns at ss_cold
        against 350 ns.
@@ -60,10 +60,8 @@ that printed it. Figures come from the schematic with estimated wire loads.
      - Separate ladder reference pins (vrefp_q, vrefn_q). The DAC pins are
        decoupled on the bench with 20 ohm of source and 200 pF.
      - convert64 prints ``vref_shift_uv``, the change of the average vrefp
-       minus vrefn between the three conversions (limit 100 uV): 8.2 uV at
-       tt and 8.9 uV at ss_cold in CI. At ff_hot the run stops before it
-       prints (design failure 4.7); the previous landing's CI gave 7.2 uV
-       there.
+       minus vrefn between the three conversions (limit 100 uV): 8.3, 8.9
+       and 7.4 uV at tt, ss_cold and ff_hot in CI.
    * - R4
      - Eight comparators lower the summing gain to 0.10 to 0.15 and their
        kickback moves the floating summing node by 0.25 to 0.4 V.
@@ -116,13 +114,9 @@ that printed it. Figures come from the schematic with estimated wire loads.
      - Serious
      - convert256 and convert64 run their three inputs as three ngspice
        processes side by side.
-     - Not met for convert256. ``make speed`` at tt gives 30.88 s of CPU a
-       cycle with the first integrator extracted and trtol 1 (design
-       failures 4.8, 5.4 and 5.5), so one convert256 process needs over two
-       hours of a core. The bench is bounded at 60 minutes in CI, where row
-       convert_typ stays unmet. convert64 runs its three processes per
-       corner beside it. The wall time of the whole CI run is in the
-       README.
+     - convert256 finishes in CI on 8 cores in 54.6 minutes and meets
+       convert_typ (0.0193 mV), and the whole CI run takes 77 minutes
+       (review of the model landing, M1 and M9).
    * - R8
      - The residue bound of 2 x 60 uV was understated above 0.375 V.
      - Minor
@@ -200,8 +194,9 @@ the fix and the covering run.
        runs.
        The 7.06 s recorded earlier on the schematic was not reproduced
        (17.57 s on the same commit beside five to seven other runs, design
-       failure 5.4). The bar of 8 s is missed and listed in
-       signoff/pending (converter-speed) with its attempts.
+       failure 5.4). The bar of 8 s gave way to the bar of 1.0 million
+       MOS evaluations a cycle of the next review (M1), where this
+       landing's figures stand.
    * - L2
      - The noise bench referred the amplifier's noise through the
        continuous-time gain and counted it three times over.
