@@ -89,7 +89,7 @@ A code converts to volts as x = result Vref / (4 M), with M = (N-1)(N-2)/2, whic
 | model/ | real-number SystemVerilog model, its stimulus harness and the model bench script |
 | flow/ | stock OpenROAD flow of the sequencer: settings, constraints, timing script and figures |
 | layout/ | Magic Tcl script of the drawn first integrator, and the reduction of its extraction that the converter benches simulate |
-| benches/ | ngspice decks, the conversion, speed and noise scripts, the crossed corners, the logic testbenches and their script |
+| benches/ | ngspice decks, the conversion, speed, stop-deck and noise scripts, the crossed corners, the logic testbenches and their script |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | tests of the measurement scripts, the model and the sequencer, planted faults |
 | doc/ | design review, design failures, the layout picture and its script |
@@ -128,9 +128,10 @@ The bench prints the following figures, all from the model.
 
 | Figure | Conditions |
 |---|---|
-| sndr_db | N = 256, 1024 conversions of a 0.4 V peak sine at 195.3 Hz (one twentieth of the conversion rate), mismatch and noise on, Kaiser window |
+| sndr_db | N = 256, 7813 conversions (2.0 s) of a 0.4 V peak sine at 195.3 Hz (one twentieth of the conversion rate), mismatch and noise on, noise and distortion from the residual of a least-squares fit of the sine plus DC |
 | inl_uv, inl_fixed_uv | N = 256, 64 levels across +-0.4 V, noise off, least-squares line removed, Smart-DEM and thermometer selection of the first p elements |
 | noise256_*_uv, model_noise256_uv | noise estimate parts at N = 256, and the spread of 128 model conversions at 0 V |
 | v1_peak_mv, v2_peak_mv, residue_uv | N = 64, 161 DC levels across +-0.4 V, comparator offsets drawn with 3.7 mV sigma at the comparator, noise and mismatch off |
+| over_*_code, over_*_mv | N = 64, +-0.45, +-0.5 and +-0.6 V and then 0.1 V, each integrator clipped at the swing of its block run, noise and mismatch off |
 
 `python3 model/model.py dc 64 X ...`, run inside a command bench, makes the same block runs and prints one model code for each DC input X (V) at N = 64, with noise and mismatch off as in the transistor runs.
