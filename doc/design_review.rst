@@ -389,7 +389,8 @@ accepted time points come less than 50 ps apart.
      - None yet. At 2.60 million MOS evaluations a cycle a 2-core machine
        cannot run CI within 120 minutes.
      - CI on a clean clone of commit 19b1c83 took 77 min 5 s on 8 cores and
-       343 minutes of CPU (user plus system of ``time bash .ci/run``).
+       343 minutes of CPU (user plus system of ``time bash .ci/run``), and on
+       commit 62908a4 73 min 23 s and 327 minutes (SIGNOFF PASS).
    * - M10
      - Seconds a cycle change with the machine's load.
      - Moderate

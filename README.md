@@ -53,7 +53,7 @@ The table below follows the datasheet (doc/datasheet.rst), which gives the timin
 | noise256_stretch | at most 10 uV | 12.51 uV, missed | ff_hot | extracted, estimate | CI |
 | sndr_stretch | at least 88 dB | 87.15 dB, missed at tt and ff_hot | ff_hot | model | CI |
 
-"CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone of commit 19b1c83 with the locked limits beside it, which has the circuits, benches and simulator settings of this landing. It took 77 min 5 s on 8 cores and 343 minutes of CPU (user plus system of `time bash .ci/run`), of which convert256 took 54.6 minutes and the three planted faults 22 minutes. Every row was met and all three faults were caught. Its only failure was the pending row of convert_typ, which had nothing left under it and is removed. After that run the bound of convert256 went from 90 to 70 minutes, 28% over its time there. The drawn first integrator is also signed off on its own by `signoff run signoff/gincr_int1.toml` (kind analog), which gave SIGNOFF PASS in the same run: no DRC error, an LVS match, settling of at most 287.9 ns on Magic's extraction, 112,877 um2, and the planted layout fault caught. Block figures outside the locked rows, such as the quantizer thresholds, the comparator's decision time and its hysteresis, are printed by `make covering`. The crossed corners of `make crossed` are recorded in the design review.
+"CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone of commit 19b1c83 with the locked limits beside it, which has the circuits, benches and simulator settings of this landing. It took 77 min 5 s on 8 cores and 343 minutes of CPU (user plus system of `time bash .ci/run`), of which convert256 took 54.6 minutes and the three planted faults 22 minutes. Every row was met and all three faults were caught. Its only failure was the pending row of convert_typ, which had nothing left under it and is removed. After that run the bound of convert256 went from 90 to 70 minutes, 28% over its time there, and `.ci/run` on a clean clone of commit 62908a4 with that bound gave SIGNOFF PASS for both configurations in 73 min 23 s and 327 minutes of CPU, with the same figures and convert256 in 51.0 minutes. The drawn first integrator is also signed off on its own by `signoff run signoff/gincr_int1.toml` (kind analog), which gave SIGNOFF PASS in the same run: no DRC error, an LVS match, settling of at most 287.9 ns on Magic's extraction, 112,877 um2, and the planted layout fault caught. Block figures outside the locked rows, such as the quantizer thresholds, the comparator's decision time and its hysteresis, are printed by `make covering`. The crossed corners of `make crossed` are recorded in the design review.
 
 The layout of the first integrator, drawn by `make layout` and pictured by `make layout-png`, is shown below.
 
