@@ -132,7 +132,7 @@ study: seq layout netlist build/study/gincr.toml
 STOPS_SETTINGS ?= deck
 STOPS_CELLS    := "gincr_sum", "gincr_comp", "gincr_ladder", "gincr_clkgen", "gincr_bias"
 
-stops: signoff/gincr.toml
+stops: seq layout netlist signoff/gincr.toml
 	mkdir -p build/stops
 	cp signoff/gincr.toml build/stops/gincr.toml
 	printf '\n[[bench]]\nname    = "stops"\ncommand = "python3 benches/stops.py %s"\ncell    = [%s]\nminutes = 360\n' \
