@@ -41,8 +41,10 @@ rst_n              digital in  reset, low active, asserted asynchronously,
                                released in step with clkd
 mode               digital in  0 selects N = 64, 1 selects N = 256, sampled as
                                each conversion starts
-done               digital out high for one clkd period when result is loaded,
-                               once per conversion
+done               digital out high for one clkd period once per conversion.
+                               The clkd edge that raises it loads result and
+                               result_n256, which may change after done rises,
+                               so read them at the falling edge of done
 result[17:0]       digital out signed conversion code, held until the next done
 result_n256        digital out the mode that produced result
 ================== =========== ===================================================
@@ -103,8 +105,9 @@ bench, ``signoff sim``), within the 29 ns between clkd and p2 at tt, and the
 transistor runs carry 5 ns on the sequencer's output bridge. The integrator
 reset (int_rst) is high from the clkd edge of cycle N to that of cycle 1,
 with no transfer in that phase 2, so the first code is the quantized input.
-done rises at the clkd edge that ends cycle N - 2, when result is loaded,
-and result holds until the next done.
+done rises at the clkd edge that ends cycle N - 2. The same edge loads
+result and result_n256, which may change after done rises, so read them at
+the falling edge of done. They hold until the next done rises.
 
 4. Operating modes
 ==================

@@ -404,6 +404,12 @@ accepted time points come less than 50 ps apart.
      - ``make speed``: the clkd burst at 528.5 ns and the sel burst at
        533.8 ns, and clkgen at every corner (p1s falls 0.82 to 1.78 ns
        after clkd rises).
+   * - M12
+     - Reading result at done's rising edge can capture the previous code.
+     - Minor
+     - The port tables and datasheet section 3 say to read it at done's
+       falling edge.
+     - tests/test_seq.py (RTL): result holds from each load to the next.
 
 4. Crossed corners
 ==================

@@ -74,7 +74,7 @@ The IP has the following ports.
 | clk | digital in | 1 MHz, 50% duty |
 | rst_n | digital in | reset, low active, asynchronous assertion, release synchronised to clkd |
 | mode | digital in | 0 selects N = 64, 1 selects N = 256, sampled at the start of each conversion |
-| done | digital out | high for one clkd period once per conversion, when result is loaded |
+| done | digital out | high for one clkd period once per conversion. The clkd edge that raises it loads result and result_n256, which may change after done rises, so read them at the falling edge of done |
 | result[17:0] | digital out | signed conversion code, held until the next done |
 | result_n256 | digital out | the mode that produced result |
 
