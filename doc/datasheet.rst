@@ -210,7 +210,9 @@ sine at 195.3 Hz with 0.2% sigma of fixed-seed element mismatch and noise
 on. A sine at that frequency plus DC is fitted by least squares, and the
 mean square of what remains is the noise and distortion, so the flicker
 noise down to 0.5 Hz, the lower edge of the noise estimate, is counted. The
-model bench takes about 10 minutes a corner, most of it this run.
+model runs in Verilator. The model bench took 160 s at tt, 113 s of it in
+the block runs (``signoff sim signoff/gincr.toml model --corner tt``,
+beside other ngspice runs).
 
 6. Linearity
 ============

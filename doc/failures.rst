@@ -830,6 +830,20 @@ was made. Figures name the bench that showed them.
    in CI, within its bound, so row convert_typ is met, and CI takes 77
    minutes on 8 cores.
 
+5.7 The model's SNDR record passed its bound in CI
+   On a machine that runs a MOS evaluation in about 5.8 us, CI's model
+   bench had not finished after its 30 minutes at any corner: the SNDR
+   record (7813 conversions of 256 cycles) ran in Icarus at about 700
+   cycles a second beside the converter runs, and the block runs took
+   8 minutes. The cint2_half fault, which reruns that bench at every
+   corner, failed the same way. The model bench now builds the model with
+   Verilator, which wrote the same output as Icarus for 200 conversions of
+   the sine (0.18 s against 22.2 s); tests/test_model.py holds the two to
+   the same output on a short record with noise and mismatch on. The
+   model's Icarus-only $abs became a function of its own. The bench then
+   took 160 s at tt, 113 s of it in the block runs (``signoff sim`` beside
+   other ngspice runs). The logic and flow benches keep Icarus.
+
 6. Layout
 =========
 

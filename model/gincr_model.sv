@@ -110,6 +110,12 @@ module gincr_model #(
       $fatal(1, "gincr_model: output swings must be positive");
   endtask
 
+  // Icarus's $abs is no standard task, and Verilator, which runs the model's
+  // records, has no such call.
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
   function automatic real limit(input real value, input real swing);
     return value > swing ? swing : (value < -swing ? -swing : value);
   endfunction
@@ -219,7 +225,7 @@ module gincr_model #(
     #5;
     y = x + sum_v1 * v1 + sum_v2 * v2;
     for (int i = 0; i < 8; i++) decision[i] = (y > threshold[i]);
-    if ($abs(y) > y_peak) y_peak = $abs(y);
+    if (magnitude(y) > y_peak) y_peak = magnitude(y);
 
     // p2: charge transfer, or both integrators cleared in the reset cycle
     #55;
@@ -245,8 +251,8 @@ module gincr_model #(
       target = (1.0 - int2_leak) * v2 + int2_gain * (v1_sampled + int2_offset);
       v2     = limit(target - int2_settle_error * (target - v2), int2_swing);
     end
-    if ($abs(v1) > v1_peak) v1_peak = $abs(v1);
-    if ($abs(v2) > v2_peak) v2_peak = $abs(v2);
+    if (magnitude(v1) > v1_peak) v1_peak = magnitude(v1);
+    if (magnitude(v2) > v2_peak) v2_peak = magnitude(v2);
   end
 
 endmodule

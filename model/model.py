@@ -506,16 +506,23 @@ def read_params(path):
 # Model runs
 # ------------------------------------------------------------------------------
 def compile_model(folder, name, params, fixed_sel=False, noise=True, mismatch=MISMATCH, seed=SEED):
-    """Compile the model and its harness; params None runs the nominal figures."""
-    binary = Path(folder, f"{name}.vvp")
+    """Build the model and its harness with Verilator; params None runs the nominal figures.
+
+    Verilator runs the long records that Icarus, which the logic and flow
+    benches keep, takes most of an hour for; tests/test_model.py holds the
+    two to the same output.
+    """
+    build = Path(folder, f"{name}_obj")
     define = [] if params is None else [f"-DMODEL_PARAMS=\"{Path(params).resolve()}\""]
     options = {"FIXED_SEL": int(fixed_sel), "NOISE": int(noise), "MISMATCH": mismatch, "SEED": seed}
-    command = (["iverilog", "-g2012", "-o", str(binary)] + define
-               + [f"-Pgincr_model_run.{key}={value}" for key, value in options.items()]
+    command = (["verilator", "--binary", "--timing", "--top-module", "gincr_model_run",
+                "--Mdir", str(build), "-o", name, "-j", "1"] + define
+               + [f"-G{key}={value}" for key, value in options.items()]
                + [str(ROOT / source) for source in SOURCES])
     result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise ModelError(f"iverilog: {result.stderr.strip()[:400]}")
+    binary = build / name
+    if result.returncode != 0 or not binary.exists():
+        raise ModelError(f"verilator: {(result.stdout + result.stderr).strip()[-400:]}")
     return binary
 
 
@@ -523,7 +530,7 @@ def run_model(folder, name, params, n, levels=None, sine=None, **options):
     """One model run; returns the codes and the peaks of v1, v2 and y."""
     binary = compile_model(folder, name, params, **options)
     output = Path(folder, f"{name}.txt")
-    arguments = ["vvp", "-n", str(binary), f"+out={output}", f"+n={n}"]
+    arguments = [str(binary), f"+out={output}", f"+n={n}"]
     if levels is not None:
         stimulus = Path(folder, f"{name}_levels.txt")
         stimulus.write_text("".join(f"{level:.9e}\n" for level in levels))
@@ -533,9 +540,10 @@ def run_model(folder, name, params, n, levels=None, sine=None, **options):
         amplitude, frequency, count = sine
         arguments += [f"+amplitude={amplitude}", f"+frequency={frequency}", f"+conversions={count}"]
     result = subprocess.run(arguments, capture_output=True, text=True)
-    Path(folder, f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?m)FATAL|ERROR", result.stdout + result.stderr):
-        raise ModelError(f"model run {name} failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    text = result.stdout + result.stderr
+    Path(folder, f"{name}.log").write_text(text)
+    if result.returncode != 0 or re.search(r"(?i)fatal|error", text):
+        raise ModelError(f"model run {name} failed: {text.strip()[-400:]}")
     return read_model_output(output, count)
 
 

@@ -2,6 +2,7 @@
 # test_model.py  Tests of the model bench's measurements and the model
 # ------------------------------------------------------------------------------
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -278,6 +279,28 @@ def test_model_clamps_over_range_inputs_and_recovers(tmp_path):
     _, peaks = model.run_model(tmp_path, "free", tmp_path / "p.txt", 64, levels=inputs,
                                noise=False, mismatch=0.0)
     assert peaks["v1_peak"] > 1.0
+
+
+def test_verilator_and_icarus_give_the_same_output(tmp_path):
+    # The model bench runs the model in Verilator; the logic and flow benches
+    # run it in Icarus. A short sine with noise, DAC mismatch and Smart-DEM on,
+    # from a corner file with a leaky, offset second integrator, must write
+    # the same codes and peaks in both.
+    figures = nominal()
+    figures.update(int2_leak=0.01, int2_offset=2e-3, int1_settle_error=1e-3)
+    model.write_params(tmp_path / "p.txt", figures)
+    sine = (0.35, 0.05 * model.F_CLOCK / 64, 12)
+    codes, peaks = model.run_model(tmp_path, "v", tmp_path / "p.txt", 64, sine=sine)
+    assert len(set(codes)) == 12
+
+    image = tmp_path / "i.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image),
+                    f"-DMODEL_PARAMS=\"{tmp_path / 'p.txt'}\""]
+                   + [str(ROOT / source) for source in model.SOURCES], check=True)
+    subprocess.run(["vvp", "-n", str(image), f"+out={tmp_path / 'i.txt'}", "+n=64",
+                    f"+amplitude={sine[0]}", f"+frequency={sine[1]}", f"+conversions={sine[2]}"],
+                   check=True, capture_output=True)
+    assert (tmp_path / "i.txt").read_text() == (tmp_path / "v.txt").read_text()
 
 
 def test_model_refuses_a_swing_of_zero(tmp_path):

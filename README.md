@@ -113,7 +113,7 @@ Run the tests, the covering block benches and the whole sign-off, as CI does:
 
 ## 5. Model
 
-model/gincr_model.sv is a real-number model of the loop of Section 1 around the unchanged sequencer rtl/gincr_seq.sv, which it clocks at clkd, rising 530 ns after each rising clk edge and falling 10 ns after the next one, as in the transistor circuit. Each cycle it samples x at the end of p1, compares y = x + 4 v1 + 2 v2 with the eight thresholds at the strobe and, in p2, moves both integrators by their gains with leakage, settling error and offset, or clears them while int_rst is high. The DAC elements carry a fixed-seed error of 0.2% sigma, and the noise is white per sample plus a seeded 1/f sequence at the virtual ground (40 poles from 0.5 Hz, two an octave). With no figure file it runs on nominal figures. The model bench (`signoff sim signoff/gincr.toml model --corner tt`) first simulates the blocks at the corner, two ngspice runs at a time, and takes the model's figures from them as the table below lists.
+model/gincr_model.sv is a real-number model of the loop of Section 1 around the unchanged sequencer rtl/gincr_seq.sv, which it clocks at clkd, rising 530 ns after each rising clk edge and falling 10 ns after the next one, as in the transistor circuit. Each cycle it samples x at the end of p1, compares y = x + 4 v1 + 2 v2 with the eight thresholds at the strobe and, in p2, moves both integrators by their gains with leakage, settling error and offset, or clears them while int_rst is high. The DAC elements carry a fixed-seed error of 0.2% sigma, and the noise is white per sample plus a seeded 1/f sequence at the virtual ground (40 poles from 0.5 Hz, two an octave). With no figure file it runs on nominal figures. The model bench (`signoff sim signoff/gincr.toml model --corner tt`) first simulates the blocks at the corner, two ngspice runs at a time, and takes the model's figures from them as the table below lists. It runs the model's records in Verilator, which wrote the same output as Icarus, where the logic and flow benches run it, on the test of tests/test_model.py.
 
 | Figure | Block run |
 |---|---|
