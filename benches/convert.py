@@ -31,9 +31,13 @@ PERIOD_US = 1.0
 # decks' own, and the reference that the convergence study compares them with.
 # ngspice lowers trtol to 1 by itself in a deck with XSPICE devices; it is
 # written out so that a deck without them (the stop deck) runs the same.
+# guard_ns (first, last, spacing) puts a time step every spacing ns across
+# the clkd rise and the p1s fall of every cycle, where a longer step that
+# reached into the clkd cascade stopped every looser setting (design
+# failures 4.9 and 5.8).
 SETTINGS = {
-    "deck":      {"options": "klu trtol=1", "max_step_ns": 20},
-    "reference": {"options": "klu trtol=1", "max_step_ns": 20},
+    "deck":      {"options": "klu trtol=1 reltol=5e-4", "max_step_ns": 20, "guard_ns": (510, 560, 2)},
+    "reference": {"options": "klu trtol=1", "max_step_ns": 20, "guard_ns": None},
 }
 
 PARENTS = ["spice/gincr_quant.sp", "spice/gincr.sp"]
@@ -126,6 +130,26 @@ def tran_line(stop, settings="deck"):
     return f"tran {step}n {stop}u 0 {step}n uic"
 
 
+def guard_lines(settings="deck"):
+    """A source on a node of its own, which no block sees, whose corners are
+    ngspice breakpoints within guard_ns of every clock period."""
+    guard = SETTINGS[settings].get("guard_ns")
+    if guard is None:
+        return []
+    first, last, spacing = guard
+    if not 0 < first < last < 1000 * PERIOD_US or spacing <= 0:
+        raise ConversionError(f"guard window {guard} is not within one clock period")
+    corners = ["0 0"]
+    level, time_ns = 0, first
+    while time_ns <= last:
+        corners.append(f"{time_ns:g}n {level}")
+        level, time_ns = 1 - level, time_ns + spacing
+    corners.append(f"{1000 * PERIOD_US:g}n 0")
+    return ["* time-step guard: breakpoints only, on a node of its own",
+            f"vguard guard 0 pwl({' '.join(corners)}) r=0",
+            "rguard guard 0 1meg"]
+
+
 def stop_us(n):
     return RESET_US + (n + 3) * PERIOD_US + TAIL_US
 
@@ -170,6 +194,8 @@ def circuit(n, x, header, netlist, root, settings="deck"):
         "rin sin vinn 1k",
         "cip vinp 0 10p",
         "cin vinn 0 10p",
+        "",
+        *guard_lines(settings),
         "",
         "* clock, reset and mode with 1 ns edges through 100 ohm",
         "vclk sclk 0 pulse(0 {vdd} 0 1n 1n 499n 1u)",

@@ -104,6 +104,8 @@ def deck(seed, settings, header, netlist, root, cycles=CYCLES):
         f"vv2p v2p 0 {pwl(v2, +1)}",
         f"vv2n v2n 0 {pwl(v2, -1)}",
         "",
+        *convert.guard_lines(settings),
+        "",
         "* clock with 1 ns edges through 100 ohm, no integrator reset",
         "vclk sclk 0 pulse(0 {vdd} 0 1n 1n 499n 1u)",
         "rclk sclk clk 100",

@@ -197,9 +197,10 @@ minutes on 8 cores). convert256 gives codes of -77726, 3 and +77729 at tt
 and 116.2 uW. convert64 gives -4687, 0 and +4687 at tt, -4687, 0 and +4686
 at ss_cold and -4688, 0 and +4688 at ff_hot (0.0128, 0.0768 and 0.0512 mV),
 and the model's codes differ by at most two LSB (0, 0.064 and 0.128 mV).
-The converter decks run at reltol 1e-4, trtol 1 and a 20 ns step, since
-looser settings stopped the simulation at the clkd edge (design failure
-4.9).
+The converter decks run at reltol 5e-4, trtol 1 and a 20 ns step, with a
+time-step breakpoint every 2 ns from 510 to 560 ns into each cycle, since
+looser settings without it stopped the simulation at the clkd edge (design
+failures 4.9 and 5.8).
 
 The model's figures take their parameters from block runs at the same
 corner: the first and second integrators' transients (gain, leakage,
@@ -275,11 +276,9 @@ square (the flow bench in CI).
 8. Open items
 =============
 
-The converter costs 2.56 million MOS evaluations a cycle at tt (``make
-speed``) against the plan's bar of 1.0 million, so CI takes 77 minutes on 8
-cores and cannot run on a 2-core machine within its time. Looser simulator
-settings cut the cost by up to 1.65 times but stopped the simulation at the
-clkd edge (design failure 4.9). The comparator's offset is 2.99 mV sigma
+The converter costs 1.71 million MOS evaluations a cycle at tt (``make
+speed``, design failure 5.8) against the plan's bar of 1.0 million, so CI
+cannot run on a 2-core machine within its time. The comparator's offset is 2.99 mV sigma
 (comp_offset at tt, 30 samples) against about 2 mV, the second
 integrator's input common mode drifts to 23.5 mV below vcmi by cycle 3 at
 ss_cold (convert64 in CI), and the sequencer's power is 2.8 uW above its

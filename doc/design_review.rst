@@ -309,15 +309,16 @@ accepted time points come less than 50 ps apart.
        p2 and p2s in one gate (46 MOS, design failure 1.9). The comparator
        is a preamplifier into a latch of two inverters, 21 MOS, with one
        reset inverter shared by the eight in gincr_quant (design failure
-       3.21). Looser tolerances were tried and rejected (M4).
+       3.21). Looser tolerances hold with a time-step guard (M8).
      - ``make speed`` before (commit of the model landing): 569 MOS, 1290
        accepted points a cycle, 26.8% rejected, 3.13 iterations a point,
        3.14 million MOS evaluations, 8.73 s a cycle, nine bursts. With the
        new clock generator: 563 MOS, 2.80 million. With the new comparator
        as well: 533 MOS, 1165 points, 25.2% rejected, 3.09 iterations,
        2.56 million MOS evaluations, 7.44 s a cycle beside four other runs,
-       eight bursts. The bar of 1.0 million is missed and listed in
-       signoff/pending (converter-speed). In CI on a clean clone of commit
+       eight bursts. With the decks' settings of M8: 1.71 million, seven
+       bursts (design failure 5.8). The bar of 1.0 million is missed and
+       listed in signoff/pending (converter-speed). In CI on a clean clone of commit
        19b1c83, convert256 at tt gave -77726, 3 and +77729, 0.0193 mV
        against 0.5 mV, in 54.6 minutes, so row convert_typ is met, and its
        bound is now 70 minutes.
@@ -375,14 +376,14 @@ accepted time points come less than 50 ps apart.
    * - M8
      - A convergence study at tt alone accepts settings that stop CI.
      - Serious
-     - The converter decks keep reltol 1e-4, trtol 1 and a 20 ns step,
-       because every looser setting tried stopped (design failure 4.9).
-     - ``make study`` and ``make stops``, recorded in design failure 4.9.
-       convert64 at tt at the decks' settings gives codes -4687, 0 and
-       +4687 and 0.0128 mV at both settings, and all four seeds of the
-       stop deck run 300 cycles at ff_hot with no stop. Every converter run
-       of the CI run of M1 finished with no stop: convert256 at tt and
-       convert64 at tt, ss_cold and ff_hot (0.0128, 0.0768 and 0.0512 mV).
+     - The converter decks run at reltol 5e-4 with a time-step breakpoint
+       every 2 ns from 510 to 560 ns into each cycle, where every looser
+       setting without it stopped (design failures 4.9 and 5.8).
+     - ``make stops``: all four seeds run 300 cycles at ff_hot with no
+       stop. ``signoff sim`` at the decks' settings: convert64 gives the
+       codes of the reference settings at tt, ss_cold and ff_hot (-4687, 0
+       and +4687 at tt), and convert256 at tt -77728, 4 and +77729
+       (design failure 5.8).
    * - M9
      - The CPU goal and the 2-core claim did not hold.
      - Serious

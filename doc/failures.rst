@@ -728,8 +728,8 @@ was made. Figures name the bench that showed them.
    and PSP has no voltage limiting. A step that reaches into the clkd
    cascade can then leave an iterate that overflows, after which no smaller
    step recovers. This is still the working explanation of 4.7, not a
-   traced one. The converter decks keep reltol 1e-4, trtol 1 and a 20 ns
-   step. Under them, on the same design, convert64 gives codes of
+   traced one. The converter decks kept reltol 1e-4, trtol 1 and a 20 ns
+   step until the time-step guard of 5.8. Under them, on the same design, convert64 gives codes of
    -4687, 0 and +4687 at tt (0.0128 mV, 116.4 uW, ``make study``) and
    converts at ss_cold and ff_hot (0.077 and 0.051 mV, ``signoff sim``),
    and all four seeds of ``make stops STOPS_SETTINGS=reference`` run the
@@ -843,6 +843,32 @@ was made. Figures name the bench that showed them.
    model's Icarus-only $abs became a function of its own. The bench then
    took 160 s at tt, 113 s of it in the block runs (``signoff sim`` beside
    other ngspice runs). The logic and flow benches keep Icarus.
+
+5.8 reltol 5e-4 stopped at the clkd rise until a time-step guard held it
+   reltol 5e-4 in the converter decks gave 1.70 million MOS evaluations a
+   cycle (``make speed`` at tt: 706 accepted points, 26.6% rejected, 3.31
+   iterations a point) and stopped like reltol 1e-3 (4.9): stop-deck seeds
+   2, 3 and 4 at 134.521, 122.521 and 3.521 us, 521 ns into the cycle at
+   ff_hot, and convert64 at tt at 11.525 us (0 V) and 32.525 us (+0.3 V).
+   Seed 4 stops after 12 s of simulation, a quick reproducer. On its deck,
+   ngspice breakpoints every 0.5, 1 or 2 ns from 510 to 560 ns into each
+   cycle, the corners of a source on a node of its own that no block sees,
+   let 10 us run through, with 8792, 7221 and 6482 accepted points against
+   9581 at reltol 1e-4 without them. The window holds the clkd rise and the
+   p1s fall at every locked corner (clkd at 524.1, 529.5 and 537.2 ns at
+   ff_hot, tt and ss_cold in the clkgen bench), so no step reaches across
+   that cascade. The converter decks now run at reltol 5e-4 with a
+   breakpoint every 2 ns over that window (guard_ns in benches/convert.py),
+   and the reference settings keep reltol 1e-4 with no guard. Under them
+   ``make speed`` at tt gives 1.71 million MOS evaluations a cycle (776.5
+   accepted points, 23.7% rejected, 3.15 iterations a point, seven bursts)
+   against 2.56 million. ``make stops`` ran all four seeds through 300
+   cycles at ff_hot with no stop. convert64 gave -4687, 0 and +4687 at tt,
+   -4687, 0 and +4686 at ss_cold and -4688, 0 and +4688 at ff_hot, the
+   codes of the reference settings in CI, and convert256 at tt gave -77728,
+   4 and +77729 (0.0309 mV, against -77726, 3 and +77729 at the reference
+   settings) at 10.0 s a cycle (``signoff sim`` of each, side by side with
+   the others). The stop itself is still not traced.
 
 6. Layout
 =========

@@ -171,3 +171,49 @@ def test_failed_run_raises(tmp_path):
     broken = "broken\nv1 a 0 1\nx1 a 0 nosuchcell\n.control\nop\n.endc\n.end\n"
     with pytest.raises(convert.ConversionError, match="exited 1 on bad"):
         convert.run_decks(tmp_path, {"good": DIVIDER.format(top="1k"), "bad": broken})
+
+
+# ------------------------------------------------------------------------------
+# Time-step guard
+# ------------------------------------------------------------------------------
+def guard_points(tmp_path, settings="deck"):
+    """Accepted time points of a deck that holds the guard and nothing else."""
+    deck = "\n".join(["guard alone", *convert.guard_lines(settings),
+                      ".control", "tran 20n 2.2u 0 20n", f"wrdata {tmp_path}/points v(guard)",
+                      ".endc", ".end"]) + "\n"
+    logs = convert.run_decks(tmp_path, {"guard": deck})
+    assert "timestep too small" not in logs["guard"].lower()
+    times = [float(line.split()[0]) * 1e9 for line in (tmp_path / "points").read_text().split("\n")
+             if line.strip()]
+    return sorted(times)
+
+
+def test_guard_puts_a_point_every_2ns_across_the_window_of_both_periods(tmp_path):
+    times = guard_points(tmp_path)
+    for period in (0, 1000):
+        # every corner from 510 to 560 ns is a time point, and no step there exceeds 2 ns
+        for corner in range(510, 561, 2):
+            assert min(abs(t - period - corner) for t in times) < 1e-3
+        inside = [t for t in times if period + 510 <= t <= period + 560]
+        assert max(b - a for a, b in zip(inside, inside[1:])) <= 2.0 + 1e-6
+        # away from the window the 20 ns step limit alone sets the points
+        outside = [t for t in times if period + 600 <= t <= period + 990]
+        assert max(b - a for a, b in zip(outside, outside[1:])) > 15
+
+
+def test_reference_settings_have_no_guard(tmp_path):
+    assert convert.guard_lines("reference") == []
+
+
+def test_converter_decks_carry_the_guard_of_their_settings():
+    deck = convert.circuit(64, 0.3, "h.spice", "n.spice", ROOT, "deck")
+    reference = convert.circuit(64, 0.3, "h.spice", "n.spice", ROOT, "reference")
+    assert set(convert.guard_lines("deck")) <= set(deck)
+    assert not any(line.startswith("vguard") for line in reference)
+
+
+@pytest.mark.parametrize("guard", [(900, 1100, 2), (560, 510, 2), (510, 560, 0), (-5, 20, 2)])
+def test_guard_refuses_a_window_outside_one_period(monkeypatch, guard):
+    monkeypatch.setitem(convert.SETTINGS, "deck", dict(convert.SETTINGS["deck"], guard_ns=guard))
+    with pytest.raises(convert.ConversionError, match="guard window"):
+        convert.guard_lines("deck")

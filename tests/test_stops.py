@@ -58,15 +58,18 @@ def test_pwl_needs_levels():
 # Deck
 # ------------------------------------------------------------------------------
 def test_settings_are_the_converter_decks(monkeypatch):
-    monkeypatch.setitem(stops.convert.SETTINGS, "deck", {"options": "klu reltol=1e-3", "max_step_ns": 5})
+    monkeypatch.setitem(stops.convert.SETTINGS, "deck", {"options": "klu reltol=1e-3", "max_step_ns": 5,
+                                                          "guard_ns": (520, 524, 2)})
     monkeypatch.setitem(stops.convert.SETTINGS, "reference", {"options": "klu", "max_step_ns": 20})
     deck, stop = stops.deck(1, "deck", "h.spice", "n.spice", ROOT, cycles=10)
     assert stop == pytest.approx(11.0)
     assert ".options klu reltol=1e-3" in deck
     assert "tran 5n 11.0u 0 5n uic" in deck
+    assert "vguard guard 0 pwl(0 0 520n 0 522n 1 524n 0 1000n 0) r=0" in deck
     reference, _ = stops.deck(1, "reference", "h.spice", "n.spice", ROOT, cycles=10)
     assert "reltol" not in reference and ".options klu" in reference
     assert "tran 20n 11.0u 0 20n uic" in reference
+    assert "vguard" not in reference
 
 
 def test_deck_rejects_unknown_settings():
