@@ -156,7 +156,7 @@ extraction gives that net.
 ============================ ============ =============== ======== ============ ====
 Row                          Limit        Figure          Corner   Source       Run
 ============================ ============ =============== ======== ============ ====
-convert_typ, N = 256         <= 0.5 mV    0.0193 mV       tt       extracted    CI
+convert_typ, N = 256         <= 0.5 mV    0.0309 mV       tt       extracted    CI
 convert, N = 64              <= 0.5 mV    0.0768 mV       ss_cold  extracted    CI
 power                        <= 300 uW    116.2 uW        tt       extracted    CI
 offset, 30 samples           <= 4 mV      0.975 mV        tt       extracted    CI
@@ -191,10 +191,10 @@ sndr_stretch                 >= 88 dB     87.15 dB,       ff_hot   model        
                                           missed
 ============================ ============ =============== ======== ============ ====
 
-Every figure comes from one CI run on a clean clone of commit 19b1c83, which
-holds the circuits, benches and simulator settings of this landing (77
-minutes on 8 cores). convert256 gives codes of -77726, 3 and +77729 at tt
-and 116.2 uW. convert64 gives -4687, 0 and +4687 at tt, -4687, 0 and +4686
+Every figure comes from one CI run on a clean clone of commit 7c89af4, which
+holds the circuits, benches, model and simulator settings of this landing
+(58.5 minutes on 8 cores). convert256 gives codes of -77728, 4 and +77729 at
+tt and 116.3 uW. convert64 gives -4687, 0 and +4687 at tt, -4687, 0 and +4686
 at ss_cold and -4688, 0 and +4688 at ff_hot (0.0128, 0.0768 and 0.0512 mV),
 and the model's codes differ by at most two LSB (0, 0.064 and 0.128 mV).
 The converter decks run at reltol 5e-4, trtol 1 and a 20 ns step, with a

@@ -321,7 +321,10 @@ accepted time points come less than 50 ps apart.
        listed in signoff/pending (converter-speed). In CI on a clean clone of commit
        19b1c83, convert256 at tt gave -77726, 3 and +77729, 0.0193 mV
        against 0.5 mV, in 54.6 minutes, so row convert_typ is met, and its
-       bound is now 70 minutes.
+       bound is now 70 minutes. In CI on a clean clone of commit 7c89af4,
+       at the settings of M8, it gave -77728, 4 and +77729 (0.0309 mV) in
+       52.1 minutes on a machine with a MOS evaluation about twice as
+       costly.
    * - M2
      - The model's SNDR filled the DC lobe and saw nothing below 3.8 Hz.
      - Serious
@@ -387,11 +390,15 @@ accepted time points come less than 50 ps apart.
    * - M9
      - The CPU goal and the 2-core claim did not hold.
      - Serious
-     - None yet. At 2.60 million MOS evaluations a cycle a 2-core machine
-       cannot run CI within 120 minutes.
+     - None yet. At 1.71 million MOS evaluations a cycle CI takes 312
+       minutes of CPU where a MOS evaluation costs about 5.8 us, so a
+       2-core machine cannot run it within 120 minutes.
      - CI on a clean clone of commit 19b1c83 took 77 min 5 s on 8 cores and
        343 minutes of CPU (user plus system of ``time bash .ci/run``), and on
-       commit 62908a4 73 min 23 s and 327 minutes (SIGNOFF PASS).
+       commit 62908a4 73 min 23 s and 327 minutes (SIGNOFF PASS). On
+       commit 7c89af4, with the model in Verilator and the settings of M8,
+       58 min 32 s and 312 minutes (SIGNOFF PASS) on a machine with a MOS
+       evaluation about twice as costly.
    * - M10
      - Seconds a cycle change with the machine's load.
      - Moderate

@@ -26,7 +26,7 @@ The table below follows the datasheet (doc/datasheet.rst), which gives the timin
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| convert_typ, N = 256 error at +-0.3 V | at most 0.5 mV | 0.0193 mV (codes -77726, 3 and +77729) | tt | extracted | CI |
+| convert_typ, N = 256 error at +-0.3 V | at most 0.5 mV | 0.0309 mV (codes -77728, 4 and +77729) | tt | extracted | CI |
 | convert, N = 64 error at +-0.3 V | at most 0.5 mV | 0.0768 mV (0.0128 at tt, 0.0512 at ff_hot) | ss_cold (worst) | extracted | CI |
 | power at 1.2 V, 27 C | at most 300 uW | 116.2 uW | tt | extracted | CI |
 | offset, 30 mismatch samples | at most 4 mV | 0.975 mV (worst sample), transistor and capacitor mismatch | tt | extracted | CI |
@@ -53,7 +53,7 @@ The table below follows the datasheet (doc/datasheet.rst), which gives the timin
 | noise256_stretch | at most 10 uV | 12.51 uV, missed | ff_hot | extracted, estimate | CI |
 | sndr_stretch | at least 88 dB | 87.15 dB, missed at tt and ff_hot | ff_hot | model | CI |
 
-"CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone of commit 19b1c83 with the locked limits beside it, which has the circuits, benches and simulator settings of this landing. It took 77 min 5 s on 8 cores and 343 minutes of CPU (user plus system of `time bash .ci/run`), of which convert256 took 54.6 minutes and the three planted faults 22 minutes. Every row was met and all three faults were caught. Its only failure was the pending row of convert_typ, which had nothing left under it and is removed. After that run the bound of convert256 went from 90 to 70 minutes, 28% over its time there, and `.ci/run` on a clean clone of commit 62908a4 with that bound gave SIGNOFF PASS for both configurations in 73 min 23 s and 327 minutes of CPU, with the same figures and convert256 in 51.0 minutes. The drawn first integrator is also signed off on its own by `signoff run signoff/gincr_int1.toml` (kind analog), which gave SIGNOFF PASS in the same run: no DRC error, an LVS match, settling of at most 287.9 ns on Magic's extraction, 112,877 um2, and the planted layout fault caught. Block figures outside the locked rows, such as the quantizer thresholds, the comparator's decision time and its hysteresis, are printed by `make covering`. The crossed corners of `make crossed` are recorded in the design review.
+"CI" is `signoff run signoff/gincr.toml` in `.ci/run` on a clean clone of commit 7c89af4 with the locked limits beside it, which has the circuits, benches, model and simulator settings of this landing. It gave SIGNOFF PASS for both configurations in 58 min 32 s on 8 cores and 312 minutes of CPU (user plus system of `time bash .ci/run`), on a machine where one MOS evaluation costs about 5.8 us (`make speed` there at the earlier settings: 14.94 s a cycle for 2.56 million). convert256 took 52.1 minutes, each model bench about 6.5 minutes and the three planted faults 4.6 minutes. Every row was met and all three faults were caught. The drawn first integrator is also signed off on its own by `signoff run signoff/gincr_int1.toml` (kind analog), which gave SIGNOFF PASS in the same run: no DRC error, an LVS match, settling of at most 287.9 ns on Magic's extraction, 112,877 um2, and the planted layout fault caught. Block figures outside the locked rows, such as the quantizer thresholds, the comparator's decision time and its hysteresis, are printed by `make covering`. The crossed corners of `make crossed` are recorded in the design review.
 
 The layout of the first integrator, drawn by `make layout` and pictured by `make layout-png`, is shown below.
 
@@ -98,7 +98,7 @@ A code converts to volts as x = result Vref / (4 M), with M = (N-1)(N-2)/2, whic
 
 `signoff` (the project's sign-off command on the chip machine) is required, together with ngspice with d_cosim, Verilator, Icarus Verilog, Magic and OpenROAD-flow-scripts (found through `FLOW_HOME`). Only its last line `SIGNOFF PASS` means signed off.
 
-Convert -0.3, 0 and +0.3 V on transistors at the typical corner and N = 64, three ngspice processes side by side, with the first integrator extracted (11.6 minutes in `make study` on three cores beside other runs), or at N = 256 (54.6 minutes in CI):
+Convert -0.3, 0 and +0.3 V on transistors at the typical corner and N = 64, three ngspice processes side by side, with the first integrator extracted (11.6 minutes in `make study` on three cores beside other runs), or at N = 256 (52.1 minutes in CI):
 
     make convert
     make convert N=256
