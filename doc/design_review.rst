@@ -316,8 +316,9 @@ accepted time points come less than 50 ps apart.
        new clock generator: 563 MOS, 2.80 million. With the new comparator
        as well: 533 MOS, 1165 points, 25.2% rejected, 3.09 iterations,
        2.56 million MOS evaluations, 7.44 s a cycle beside four other runs,
-       eight bursts. With the decks' settings of M8: 1.71 million, seven
-       bursts (design failure 5.8). The bar of 1.0 million is missed and
+       eight bursts. With the decks' settings of M8 (commit 092da39, quiet
+       machine): 533 MOS, 776.5 points, 23.7% rejected, 3.15 iterations,
+       1.71 million MOS evaluations, 7.63 s a cycle, seven bursts. The bar of 1.0 million is missed and
        listed in signoff/pending (converter-speed). In CI on a clean clone of commit
        19b1c83, convert256 at tt gave -77726, 3 and +77729, 0.0193 mV
        against 0.5 mV, in 54.6 minutes, so row convert_typ is met, and its
@@ -370,12 +371,11 @@ accepted time points come less than 50 ps apart.
      - The budget of 300 points a cycle had no measured way to reach it.
      - Serious
      - The plan's table gives the known levers apart from the bar.
-     - ``make speed`` prints the bursts. Eight remain at the settings of
-       the converter decks: p2 falling and p1 rising (152 and 123 points a
-       cycle), p1 falling (74), p1d falling with the strobe rising (91), the
-       comparators' decision (37), clkd rising with the strobe and p1s
-       falling (119), sel (45) and p2 rising (127). At reltol 1e-3 the
-       decision joins the strobe's burst and seven remain.
+     - ``make speed`` prints the bursts. Seven remain at the settings of
+       the converter decks (commit 092da39): p2 falling and p1 rising (81
+       and 55 points a cycle), p1 falling (37), p1d falling with the
+       strobe rising and the comparators' decision (46), clkd rising with
+       the strobe and p1s falling (56), sel (28) and p2 rising (51).
    * - M8
      - A convergence study at tt alone accepts settings that stop CI.
      - Serious

@@ -861,8 +861,8 @@ was made. Figures name the bench that showed them.
    breakpoint every 2 ns over that window (guard_ns in benches/convert.py),
    and the reference settings keep reltol 1e-4 with no guard. Under them
    ``make speed`` at tt gives 1.71 million MOS evaluations a cycle (776.5
-   accepted points, 23.7% rejected, 3.15 iterations a point, seven bursts)
-   against 2.56 million. ``make stops`` ran all four seeds through 300
+   accepted points, 23.7% rejected, 3.15 iterations a point, seven bursts,
+   7.63 s a cycle on a quiet machine) against 2.56 million. ``make stops`` ran all four seeds through 300
    cycles at ff_hot with no stop. convert64 gave -4687, 0 and +4687 at tt,
    -4687, 0 and +4686 at ss_cold and -4688, 0 and +4688 at ff_hot, the
    codes of the reference settings in CI, and convert256 at tt gave -77728,
